@@ -1,0 +1,1 @@
+"""Compact RF layout primitives for IHP SG13G2."""

@@ -1,0 +1,53 @@
+"""The kit's KLayout DRC deck on one GDS, for cells that signoff does not list."""
+
+import os
+import shutil
+import subprocess
+import sys
+import xml.etree.ElementTree as ET
+from pathlib import Path
+
+from madfeed import kit
+
+
+class DrcError(RuntimeError):
+    pass
+
+
+def kit_drc(gds, run_dir) -> dict:
+    """Rule name to violation count; an empty dict is a clean layout."""
+    gds, run_dir = Path(gds), Path(run_dir)
+    if not gds.is_file():
+        raise DrcError(f"{gds}: no such GDS")
+    deck = kit.kit_file("libs.tech/klayout/tech/drc/run_drc.py")
+    python = os.environ.get("PYTHON_EXE") or shutil.which("python3")
+    if run_dir.exists():
+        shutil.rmtree(run_dir)
+    run_dir.mkdir(parents=True)
+    proc = subprocess.run([python, str(deck), f"--path={gds}", f"--run_dir={run_dir}",
+                           "--no_density", "--mp=1"], capture_output=True, text=True)
+    reports = sorted(run_dir.glob("*_full.lyrdb"))
+    if proc.returncode not in (0, 1) or len(reports) != 1:
+        raise DrcError(f"kit DRC on {gds} gave exit {proc.returncode} and {len(reports)} reports:\n"
+                       + (proc.stdout + proc.stderr)[-2000:])
+    try:
+        root = ET.parse(reports[0]).getroot()
+    except ET.ParseError as err:
+        raise DrcError(f"{reports[0]}: cannot read ({err})") from None
+    if root.find("items") is None:
+        raise DrcError(f"{reports[0]}: no items section")
+    counts = {}
+    for item in root.find("items"):
+        rule = (item.findtext("category") or "").strip("'")
+        if not rule:
+            raise DrcError(f"{reports[0]}: an item without a rule")
+        counts[rule] = counts.get(rule, 0) + 1
+    return counts
+
+
+if __name__ == "__main__":
+    found = kit_drc(sys.argv[1], sys.argv[2])
+    for rule, count in sorted(found.items()):
+        print(f"{rule}: {count}")
+    print(f"{sum(found.values())} violations")
+    sys.exit(1 if found else 0)

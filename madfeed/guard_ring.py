@@ -1,0 +1,81 @@
+"""Substrate guard ring: Activ, pSD, Cont and Metal1 around a box."""
+
+from __future__ import annotations
+
+from dataclasses import dataclass
+
+import klayout.db as kdb
+
+from madfeed.primitive import (Primitive, area_um2, array_in, check_count, check_length, cuts,
+                               layer_index, pin_on_wire, rect)
+
+PSD_OVER_ACTIV = 0.03
+CONT_PITCH = 0.34  # 0.16 cut at 0.18 space
+CONT_EDGE = 0.07  # Activ around a contact
+
+
+@dataclass(frozen=True)
+class GuardRingParams:
+    width: float = 0.6  # inner box, um
+    height: float = 0.6
+    ring: float = 0.5  # ring width, um
+    rows: int = 1  # contact rows
+    name: str = "guard_ring"
+
+    def __post_init__(self):
+        check_length("width", self.width, 0.5, 2000.0)
+        check_length("height", self.height, 0.5, 2000.0)
+        check_length("ring", self.ring, 0.3, 10.0)
+        check_count("rows", self.rows, 1, 20)
+        need = rows_width(self.rows)
+        if self.ring + 1e-9 < need:
+            raise ValueError(f"ring = {self.ring} um holds fewer than rows = {self.rows} contact rows "
+                             f"(needs at least {need:.2f} um)")
+
+
+def rows_width(rows: int) -> float:
+    return round(rows * 0.16 + (rows - 1) * 0.18 + 2 * CONT_EDGE, 6)
+
+
+def draw_ring(cell: kdb.Cell, x1, y1, x2, y2, ring=0.5, rows=1, psd=True) -> list:
+    """A contacted substrate ring whose inner edge is the box; returns its four Metal1 sides."""
+    sides = [
+        (x1 - ring, y1 - ring, x1, y2 + ring),  # left
+        (x2, y1 - ring, x2 + ring, y2 + ring),  # right
+        (x1, y1 - ring, x2, y1),  # bottom
+        (x1, y2, x2, y2 + ring),  # top
+    ]
+    metal = []
+    for i, (a, b, c, d) in enumerate(sides):
+        rect(cell, "Activ", a, b, c, d)
+        metal.append(rect(cell, "Metal1", a, b, c, d))
+        if i < 2:
+            cuts(cell, "Cont", a, b, c, d, margin=(ring - rows_width(rows)) / 2 + CONT_EDGE)
+        else:
+            # keep the side rows clear of the corner contacts by one contact space
+            cuts_between(cell, a, b, c, d, ring, rows)
+    if psd:
+        outer = kdb.DBox(x1 - ring - PSD_OVER_ACTIV, y1 - ring - PSD_OVER_ACTIV,
+                         x2 + ring + PSD_OVER_ACTIV, y2 + ring + PSD_OVER_ACTIV)
+        inner = kdb.DBox(x1 + PSD_OVER_ACTIV, y1 + PSD_OVER_ACTIV,
+                         x2 - PSD_OVER_ACTIV, y2 - PSD_OVER_ACTIV)
+        layout = cell.layout()
+        region = kdb.Region(outer.to_itype(layout.dbu)) - kdb.Region(inner.to_itype(layout.dbu))
+        cell.shapes(layer_index(layout, "pSD")).insert(region)
+    return metal
+
+
+def cuts_between(cell, a, b, c, d, ring, rows):
+    margin_y = (ring - rows_width(rows)) / 2 + CONT_EDGE
+    for cx, cy in array_in(a, b, c, d, 0.16, 0.18, 0.18 + CONT_EDGE, margin_y):
+        rect(cell, "Cont", cx - 0.08, cy - 0.08, cx + 0.08, cy + 0.08)
+
+
+def guard_ring(params: GuardRingParams, layout: kdb.Layout) -> Primitive:
+    cell = layout.create_cell(params.name)
+    w, h, r = params.width, params.height, params.ring
+    metal = draw_ring(cell, 0, 0, w, h, r, params.rows)
+    pins = []
+    pin_on_wire(cell, pins, "VSS", "Metal1", metal[0], size=min(0.3, r))
+    subckt = f".subckt {params.name} VSS\n.ends {params.name}\n"
+    return Primitive(cell=cell, subckt=subckt, pins=pins, area_um2=area_um2(cell))

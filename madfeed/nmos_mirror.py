@@ -1,0 +1,146 @@
+"""sg13_lv_nmos current mirror with dummies, gates on one poly bar, body tied by a ring."""
+
+from __future__ import annotations
+
+from dataclasses import dataclass
+
+import klayout.db as kdb
+
+from madfeed.guard_ring import draw_ring
+from madfeed.primitive import (GRID, Primitive, area_um2, check_count, check_finger, check_length,
+                               cuts, on_grid, pcell, pin_on_wire, rect, shapes_of, snap, um,
+                               via_stack)
+
+UNIT_GAP = 0.42  # Activ to Activ between units, um
+POLY_OVER = 0.18  # gate end beyond Activ, and where the bar starts
+BAR = 0.30  # poly bar
+GATE_M1 = 0.40  # Metal1 over the bar
+STRIP = 0.29  # Metal1 and Metal2 over a source or drain strip
+BUS = 0.5  # Metal3 bus
+TRACK = 0.42  # Metal3 pitch
+RING_GAP = 1.0
+
+
+@dataclass(frozen=True)
+class NmosMirrorParams:
+    w: float = 2.0  # unit width, all fingers, um
+    l: float = 0.5  # um
+    ng: int = 2  # fingers per unit
+    ratio: int = 1  # output units per reference unit
+    dummies: int = 1  # each side
+    order: str = ""  # R and O from left to right; empty places R in the middle
+    name: str = "mirror"
+
+    def __post_init__(self):
+        check_length("w", self.w, 0.15, 100.0)
+        check_length("l", self.l, 0.13, 10.0)
+        check_count("ng", self.ng, 1, 32)
+        check_count("ratio", self.ratio, 1, 16)
+        check_count("dummies", self.dummies, 0, 4)
+        finger = self.w / self.ng
+        if finger < 0.15 - 1e-9:
+            raise ValueError(f"w = {self.w} um over ng = {self.ng} gives {finger:.4f} um fingers, "
+                             f"under the 0.15 um minimum")
+        if not on_grid(finger, GRID):
+            raise ValueError(f"w = {self.w} um over ng = {self.ng} gives {finger:.5f} um fingers, "
+                             f"off the {GRID} um grid")
+        check_finger("w", self.w, self.ng)
+        if self.order:
+            if set(self.order) - {"R", "O"} or self.order.count("R") != 1 \
+                    or self.order.count("O") != self.ratio:
+                raise ValueError(f"order = {self.order!r} must hold one R and ratio = {self.ratio} O")
+
+    @property
+    def sequence(self) -> str:
+        core = self.order or "O" * (self.ratio // 2) + "R" + "O" * (self.ratio - self.ratio // 2)
+        return "D" * self.dummies + core + "D" * self.dummies
+
+
+def nmos_mirror(params: NmosMirrorParams, layout: kdb.Layout) -> Primitive:
+    cell = layout.create_cell(params.name)
+    unit = pcell(layout, "nmos", {"w": um(params.w), "l": um(params.l), "ng": params.ng})
+    activ = shapes_of(layout, unit, "Activ")[0]
+    poly = shapes_of(layout, unit, "GatPoly")
+    strips = sorted(shapes_of(layout, unit, "Metal1"), key=lambda b: b.left)
+    wf = activ.top
+    pitch = snap(activ.width() + UNIT_GAP)
+    sequence = params.sequence
+
+    # BUS HEIGHTS, ON METAL3 TRACKS
+    first = -TRACK * round((POLY_OVER + 0.8) / TRACK)
+    nets = ["VSS", "REF", "OUT"]
+    bus_y = {net: round(first - i * 2 * TRACK, 6) for i, net in enumerate(nets)}
+    bar_y1 = round(wf + POLY_OVER, 6)
+    gate_y1 = round(bar_y1 + 0.02, 6)
+    gate_top = round(gate_y1 + GATE_M1, 6)
+    gate_bus_y = TRACK * round((gate_top + 0.6) / TRACK)
+
+    active_x = []
+    for k, role in enumerate(sequence):
+        dx = k * pitch
+        cell.insert(kdb.DCellInstArray(unit.cell_index(), kdb.DTrans(dx, 0)))
+        gx1, gx2 = poly[0].left + dx, poly[-1].right + dx
+        if role == "D":
+            rect(cell, "GatPoly", gx1, bar_y1, gx2, bar_y1 + BAR)
+            cuts(cell, "Cont", gx1, bar_y1, gx2, bar_y1 + BAR, margin=0.07)
+            s = strips[0]
+            rect(cell, "Metal1", s.left + dx, gate_y1, gx2, gate_top)
+            rect(cell, "Metal1", s.left + dx, s.top - 0.1, s.right + dx, gate_top)
+        else:
+            active_x.append((gx1, gx2))
+        for i, s in enumerate(strips):
+            net = "VSS" if role == "D" or i % 2 == 0 else ("REF" if role == "R" else "OUT")
+            x0 = s.center().x + dx
+            sx1, sx2 = snap(x0 - STRIP / 2), snap(x0 + STRIP / 2)
+            rect(cell, "Metal1", sx1, 0.0, sx2, wf)
+            cuts(cell, "Via1", sx1, 0.0, sx2, wf, margin=0.05)
+            y_bus = bus_y[net]
+            rect(cell, "Metal2", sx1, y_bus - BUS / 2, sx2, wf - 0.0)
+            cuts(cell, "Via2", sx1, y_bus - BUS / 2, sx2, y_bus + BUS / 2, margin=0.05)
+
+    # GATE BAR OVER THE ACTIVE UNITS
+    ax1, ax2 = active_x[0][0], active_x[-1][1]
+    rect(cell, "GatPoly", ax1, bar_y1, ax2, bar_y1 + BAR)
+    cuts(cell, "Cont", ax1, bar_y1, ax2, bar_y1 + BAR, margin=0.07)
+    rect(cell, "Metal1", ax1, gate_y1, ax2, gate_top)
+
+    # GATE TO REFERENCE DRAIN, UP AND ROUND THE LEFT END
+    left = -1.2
+    right = snap((len(sequence) - 1) * pitch + activ.right + 1.2)
+    via_x1 = snap(ax1)
+    via_stack(cell, "Metal1", "Metal2", via_x1, gate_top - 0.29, via_x1 + 0.4, gate_top)
+    rect(cell, "Metal2", via_x1, gate_top - 0.29, via_x1 + 0.4, gate_bus_y + BUS / 2)
+    via_stack(cell, "Metal2", "Metal3", via_x1, gate_bus_y - BUS / 2, via_x1 + 0.4,
+              gate_bus_y + BUS / 2)
+    rect(cell, "Metal3", left, gate_bus_y - BUS / 2, via_x1 + 0.4, gate_bus_y + BUS / 2)
+    via_stack(cell, "Metal3", "Metal4", left, gate_bus_y - BUS / 2, left + 0.4, gate_bus_y + BUS / 2)
+    via_stack(cell, "Metal3", "Metal4", left, bus_y["REF"] - BUS / 2, left + 0.4,
+              bus_y["REF"] + BUS / 2)
+    rect(cell, "Metal4", left, bus_y["REF"] - BUS / 2, left + 0.4, gate_bus_y + BUS / 2)
+
+    # BUSES
+    pins = []
+    wires = {}
+    for net, y in bus_y.items():
+        x1 = left if net == "REF" else left + 0.8
+        wires[net] = rect(cell, "Metal3", x1, y - BUS / 2, right, y + BUS / 2)
+
+    # BODY RING, TIED TO THE VSS BUS AT THE RIGHT
+    rx1, ry1 = snap(left - RING_GAP), snap(bus_y["OUT"] - BUS / 2 - RING_GAP)
+    rx2, ry2 = snap(right + RING_GAP), snap(gate_bus_y + BUS / 2 + RING_GAP)
+    ring = draw_ring(cell, rx1, ry1, rx2, ry2, 0.5, 1)
+    rect(cell, "Metal3", right, bus_y["VSS"] - BUS / 2, rx2 + 0.5, bus_y["VSS"] + BUS / 2)
+    via_stack(cell, "Metal1", "Metal3", rx2 + 0.05, bus_y["VSS"] - 0.2, rx2 + 0.45,
+              bus_y["VSS"] + 0.2)
+
+    pin_on_wire(cell, pins, "REF", "Metal3", wires["REF"])
+    pin_on_wire(cell, pins, "OUT", "Metal3", wires["OUT"])
+    pin_on_wire(cell, pins, "VSS", "Metal1", ring[0])
+
+    lines = [f".subckt {params.name} REF OUT VSS"]
+    size = f"w={um(params.w)} l={um(params.l)} ng={params.ng}"
+    for k, role in enumerate(sequence):
+        d, g = {"R": ("REF", "REF"), "O": ("OUT", "REF"), "D": ("VSS", "VSS")}[role]
+        lines.append(f"XM{k + 1} {d} {g} VSS VSS sg13_lv_nmos {size}")
+    lines.append(f".ends {params.name}")
+    return Primitive(cell=cell, subckt="\n".join(lines) + "\n", pins=pins, area_um2=area_um2(cell))

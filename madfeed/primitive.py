@@ -1,0 +1,226 @@
+"""Types, parameter checks and drawing helpers shared by every primitive."""
+
+from __future__ import annotations
+
+import math
+from dataclasses import dataclass, field
+
+import klayout.db as kdb
+
+from madfeed import kit
+
+GRID = 0.005  # manufacturing grid, um
+DBU = 0.001
+
+ROUTING = ("Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1", "TopMetal2")
+
+
+@dataclass(frozen=True)
+class Pin:
+    name: str
+    layer: str  # Metal1 .. TopMetal2
+    box: kdb.DBox  # um, cell coordinates
+
+
+@dataclass(frozen=True)
+class Primitive:
+    cell: kdb.Cell
+    subckt: str  # .subckt NAME ports ... .ends, kit devices only
+    pins: list = field(default_factory=list)
+    area_um2: float = 0.0
+
+    @property
+    def ports(self):
+        return self.subckt.split("\n", 1)[0].split()[2:]
+
+
+# PARAMETER CHECKS
+
+def on_grid(value: float, step: float = GRID) -> bool:
+    return abs(value / step - round(value / step)) < 1e-6
+
+
+def check_length(name: str, value, low: float, high: float):
+    """A length in um, refused off the 5 nm grid or outside [low, high]."""
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise ValueError(f"{name} = {value!r} is not a number of um (allowed {low} to {high} um)")
+    if not low - 1e-9 <= value <= high + 1e-9:
+        raise ValueError(f"{name} = {value} um is outside the allowed range {low} to {high} um")
+    if not on_grid(value):
+        raise ValueError(f"{name} = {value} um is off the {GRID} um grid (allowed {low} to {high} um "
+                         f"in steps of {GRID} um)")
+
+
+def check_count(name: str, value, low: int, high: int):
+    if isinstance(value, bool) or not isinstance(value, int):
+        raise ValueError(f"{name} = {value!r} is not a whole number (allowed {low} to {high})")
+    if not low <= value <= high:
+        raise ValueError(f"{name} = {value} is outside the allowed range {low} to {high}")
+
+
+def check_choice(name: str, value, choices):
+    if value not in choices:
+        raise ValueError(f"{name} = {value!r} is not one of {', '.join(map(str, choices))}")
+
+
+def check_finger(name: str, width: float, fingers: int):
+    """A finger under 0.3 um that is no multiple of 10 nm is drawn without contacts by the kit."""
+    finger = width / fingers
+    if finger < 0.3 - 1e-9 and not on_grid(finger, 0.01):
+        raise ValueError(f"{name} = {width} um over {fingers} fingers gives {finger:.4f} um fingers; "
+                         f"a finger under 0.3 um must be a multiple of 0.01 um")
+
+
+# ROUTING GRID
+
+def track_offset(layer: str, box: kdb.DBox) -> float:
+    """Distance of the pin centre from the nearest track of its layer, um."""
+    direction, pitch, offset = kit.tracks()[layer]
+    centre = box.center().y if direction == "HORIZONTAL" else box.center().x
+    steps = (centre - offset) / pitch
+    return abs(steps - round(steps)) * pitch
+
+
+def pin_on_track(pin: Pin) -> bool:
+    return track_offset(pin.layer, pin.box) < 0.0005
+
+
+def snap(value: float) -> float:
+    return round(round(value / GRID) * GRID, 6)
+
+
+def track_near(layer: str, centre: float, low: float, high: float, half: float) -> float:
+    """The track of LAYER nearest CENTRE whose pin of half-width HALF fits in [low, high]."""
+    direction, pitch, offset = kit.tracks()[layer]
+    k0 = round((centre - offset) / pitch)
+    for dk in sorted(range(-200, 201), key=abs):
+        t = round(offset + (k0 + dk) * pitch, 6)
+        if low + half - 1e-9 <= t <= high - half + 1e-9:
+            return t
+    raise ValueError(f"no {layer} track fits between {low} and {high} um")
+
+
+# DRAWING
+
+def layer_index(layout: kdb.Layout, name: str, purpose: str = "drawing") -> int:
+    number, datatype = kit.layer(f"{name}.{purpose}")
+    return layout.layer(number, datatype)
+
+
+def rect(cell: kdb.Cell, name: str, x1, y1, x2, y2, purpose="drawing"):
+    layout = cell.layout()
+    box = kdb.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2))
+    cell.shapes(layer_index(layout, name, purpose)).insert(box)
+    return box
+
+
+def array_in(x1, y1, x2, y2, size, space, margin_x, margin_y=None):
+    """Centres of the largest array of SIZE squares at SPACE inside a box less its margins."""
+    margin_y = margin_x if margin_y is None else margin_y
+    centres = []
+    spans = []
+    for low, high, margin in ((x1, x2, margin_x), (y1, y2, margin_y)):
+        room = high - low - 2 * margin
+        n = int(math.floor((room + space) / (size + space) + 1e-9))
+        if n < 1:
+            raise ValueError(f"no room for a {size} um cut in {high - low:.3f} um")
+        used = n * size + (n - 1) * space
+        start = snap(low + margin + (room - used) / 2 + size / 2)
+        while start - size / 2 < low + margin - 1e-9:
+            start = round(start + GRID, 6)
+        spans.append([round(start + i * (size + space), 6) for i in range(n)])
+    for cx in spans[0]:
+        for cy in spans[1]:
+            centres.append((cx, cy))
+    return centres
+
+
+CUTS = {
+    # cut: (size, space, lower enclosure, upper enclosure)
+    "Cont": (0.16, 0.18, 0.07, 0.05),
+    "Via1": (0.19, 0.22, 0.05, 0.05),
+    "Via2": (0.19, 0.22, 0.05, 0.05),
+    "Via3": (0.19, 0.22, 0.05, 0.05),
+    "Via4": (0.19, 0.22, 0.05, 0.05),
+}
+STACK = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5"]
+
+
+ARRAY_SPACE = 0.29  # Vn.b1, cuts in arrays larger than 3 by 3
+
+
+def cuts(cell: kdb.Cell, cut: str, x1, y1, x2, y2, margin=None):
+    size, space, lower, _ = CUTS[cut]
+    margin = lower if margin is None else margin
+    centres = array_in(x1, y1, x2, y2, size, space, margin)
+    columns = len({c[0] for c in centres})
+    rows = len({c[1] for c in centres})
+    if cut.startswith("Via") and columns > 3 and rows > 3:
+        centres = array_in(x1, y1, x2, y2, size, ARRAY_SPACE, margin)
+    for cx, cy in centres:
+        rect(cell, cut, cx - size / 2, cy - size / 2, cx + size / 2, cy + size / 2)
+
+
+def via_stack(cell: kdb.Cell, bottom: str, top: str, x1, y1, x2, y2):
+    """Vias from BOTTOM to TOP metal over a box, with a landing of the box on every metal between."""
+    low, high = STACK.index(bottom), STACK.index(top)
+    for level in range(low, high):
+        cuts(cell, f"Via{level + 1}", x1, y1, x2, y2)
+    for level in range(low, high + 1):
+        rect(cell, STACK[level], x1, y1, x2, y2)
+
+
+def add_pin(cell: kdb.Cell, pins: list, name: str, layer: str, box: kdb.DBox):
+    """A pin rectangle on the metal's pin purpose with its text, and the record of it."""
+    layout = cell.layout()
+    index = layer_index(layout, layer, "pin")
+    cell.shapes(index).insert(box)
+    cell.shapes(index).insert(kdb.DText(name, kdb.DTrans(box.center().x, box.center().y)))
+    pins.append(Pin(name, layer, box))
+
+
+def pin_on_wire(cell, pins, name, layer, wire: kdb.DBox, size=0.3):
+    """A pin of SIZE um across, centred on a track of LAYER inside the wire WIRE."""
+    direction, _, _ = kit.tracks()[layer]
+    half = size / 2
+    if direction == "HORIZONTAL":
+        y = track_near(layer, wire.center().y, wire.bottom, wire.top, half)
+        box = kdb.DBox(wire.left, y - half, wire.right, y + half)
+    else:
+        x = track_near(layer, wire.center().x, wire.left, wire.right, half)
+        box = kdb.DBox(x - half, wire.bottom, x + half, wire.top)
+    add_pin(cell, pins, name, layer, box)
+    return box
+
+
+def bbox_um(cell: kdb.Cell) -> kdb.DBox:
+    return cell.dbbox()
+
+
+def area_um2(cell: kdb.Cell) -> float:
+    box = cell.dbbox()
+    return round(box.width() * box.height(), 4)
+
+
+def pcell(layout: kdb.Layout, name: str, params: dict) -> kdb.Cell:
+    lib = kdb.Library.library_by_name("SG13_dev")
+    if lib is None:
+        raise kit.KitError("the kit's SG13_dev PCell library is not loaded; run under klayout -zz with "
+                           "KLAYOUT_PATH set to the kit's libs.tech/klayout")
+    pid = lib.layout().pcell_id(name)
+    if pid is None:
+        raise kit.KitError(f"SG13_dev has no PCell {name!r}")
+    return layout.cell(layout.add_pcell_variant(lib, pid, params))
+
+
+def shapes_of(layout: kdb.Layout, cell: kdb.Cell, name: str, purpose="drawing") -> list:
+    """Merged boxes of one layer in a cell, in um, sorted by y then x."""
+    region = kdb.Region(cell.begin_shapes_rec(layer_index(layout, name, purpose))).merged()
+    boxes = [p.bbox().to_dtype(layout.dbu) for p in region.each()]
+    return sorted(boxes, key=lambda b: (b.bottom, b.left))
+
+
+def um(value: float) -> str:
+    """A length for a PCell parameter or a netlist, '2u' style."""
+    text = f"{value:.4f}".rstrip("0").rstrip(".")
+    return f"{text}u"

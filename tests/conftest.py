@@ -1,0 +1,34 @@
+import json
+import os
+import subprocess
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+BUILD = ROOT / "build"
+KLAYOUT_PATH = Path(os.environ.get("PDK_ROOT", "/nonexistent")) / "ihp-sg13g2/libs.tech/klayout"
+
+
+def klayout_env():
+    env = dict(os.environ, KLAYOUT_PATH=str(KLAYOUT_PATH), PDK="ihp-sg13g2")
+    env.setdefault("KLAYOUT_HOME", str(BUILD / "home/klayout"))
+    return env
+
+
+def run_build(sizing, out):
+    return subprocess.run(["klayout", "-zz", "-r", str(ROOT / "madfeed/build.py"),
+                           "-rd", f"sizing={sizing}", "-rd", f"out={out}"],
+                          cwd=ROOT, env=klayout_env(), capture_output=True, text=True)
+
+
+@pytest.fixture(scope="session")
+def built():
+    """The library as built from designs/primitives.toml; built here when make has not."""
+    table = BUILD / "cells/primitives.areas.csv"
+    if not table.exists():
+        proc = run_build(ROOT / "designs/primitives.toml", BUILD)
+        assert proc.returncode == 0, proc.stdout + proc.stderr
+    names = [line.split(",")[0] for line in table.read_text().splitlines()[1:]]
+    assert names, f"{table} lists no cell"
+    return {name: json.loads((BUILD / "cells" / f"{name}.pins.json").read_text()) for name in names}

@@ -1,0 +1,54 @@
+# Madfeed
+
+Madfeed is a library of compact RF layout primitives for IHP SG13G2. Each primitive is a Python
+function that takes a frozen parameter class and a `klayout.db.Layout`, draws its devices with the
+kit's SG13_dev PCells, and returns a GDS cell, a SPICE subcircuit of kit devices, a pin list and an
+area. We prove the library on a 2 to 10 GHz LNA with inductive shunt feedback at 1.2 V and on a 2-bit
+switched pi attenuator.
+
+## Commands
+
+| command | what it does |
+|---|---|
+| `make` | sets up what is missing (Debian tools, a virtualenv in `.venv` with `--system-site-packages`) and builds every layout, netlist and area table into `build/` |
+| `make test` | runs the own tests, then `signoff run` on every configuration in `signoff/`, and ends with the verdicts and the pending list |
+
+`.ci/run` installs the Debian tools it needs and calls `make test`. It passes with an empty HOME,
+because the Makefile points HOME and KLAYOUT_HOME into `build/home`.
+
+## Tools
+
+The EDA programs come with the machine, not with a Debian package. `make` checks each of them
+(`scripts/check_tools.sh`) and stops with a message when one is missing or of another version.
+
+| program | used for |
+|---|---|
+| klayout 0.30 | drawing with the kit's PCells (`klayout -zz -r madfeed/build.py`) and the kit's DRC deck |
+| magic 8.3, netgen 1.5 | extraction and matching, inside signoff |
+| ngspice 45 | benches and characterisation |
+| xschem 3.4, openvaf | schematics and compact models |
+| signoff | the project's sign-off |
+
+The kit is `ihp-sg13g2` under `PDK_ROOT`. The Makefile sets `PDK=ihp-sg13g2` and `KLAYOUT_PATH` to
+the kit's `libs.tech/klayout`.
+
+## Sign-off
+
+`signoff` is a tool this project needs and does not contain. It judges the built cells against the
+locked limits (`signoff/*.limits.toml`, copies of the specification's files) and our benches.
+Only a run whose last line is `SIGNOFF PASS` is signed off. Everything not met or not built yet is
+listed in `signoff/pending`, which `make test` prints. A row whose reason starts with `tool:` is an
+item that signoff itself cannot judge, with the own check that stands in named in the row.
+
+## Layout
+
+| path | contents |
+|---|---|
+| `madfeed/` | the package: `kit.py` (paths, layers, tracks), `primitive.py` (types, checks, drawing), one module per primitive, `build.py`, `spice.py`, `drc.py` |
+| `designs/` | sizing files (TOML), the only place that holds element values |
+| `benches/` | ngspice decks that signoff runs |
+| `signoff/` | configurations, locked limits, `pending` |
+| `doc/` | the primitive datasheet and the design review table |
+| `tests/` | pytest cases |
+
+The primitives and their parameters are described in `doc/primitives.rst`.
