@@ -15,7 +15,7 @@ export OMP_NUM_THREADS := 1
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SOURCES := $(wildcard madfeed/*.py madfeed/blocks/*.py)
 
-.PHONY: all setup tools build test signoff pending study clean
+.PHONY: all setup tools build test rules signoff pending study clean
 
 all: build
 
@@ -45,7 +45,11 @@ build: setup build/cells/primitives.areas.csv
 
 test: build
 	$(PY) -m pytest -q tests
+	@$(MAKE) --no-print-directory rules
 	@$(MAKE) --no-print-directory signoff
+
+rules: build
+	$(PY) -m madfeed.rules build/gds/*.gds
 
 signoff: build
 	@bash scripts/signoff_all.sh $(JOBS) $(CONFIGS)

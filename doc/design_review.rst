@@ -24,7 +24,11 @@ First review
      - serious
      - every stage-1 hand model carries IC1 = (VDD - VBE) / R1; R1 comes from the study and the
        sizing (near 730 ohm for a DC match)
-     - not built yet: the equation study's coupled model and the LNA ``op`` bench
+     - the equation study's coupled model against a kit-model operating point at tt
+       (``tests/test_equations.py::test_coupled_model_against_kit_tt``). The study found that the
+       plain relation is off for an Nx = 1 device, whose emitter resistance and knee add about
+       40 ohm, so a DC match there needs about 284 ohm at 1.1 mA (``make study``); the LNA ``op``
+       bench is not built yet
    * - 2
      - Q2 sized by emitter ratio alone ignores IC2 Re2 = VT ln(n IC1 / IC2) and lands at 2.27 mA
      - serious
@@ -46,7 +50,9 @@ First review
      - own extraction of a spiral holds under half of Magic's capacitance
      - serious
      - the spiral's shunt capacitance is written as explicit capacitors, the model's own turned off
-     - not built yet: the lone spiral in ``signoff/primitives.toml``
+     - the two forms are equal in an AC run
+       (``tests/test_inductor_model.py::test_shunt_off_with_explicit_elements_equals_full_model``);
+       the lone spiral in ``signoff/primitives.toml`` is not built yet
    * - 6
      - NF is referenced to the corner temperature
      - serious
@@ -73,12 +79,14 @@ First review
      - the ``r1_scaled`` factor taken with gm held fixed never crosses -10 dB upward
      - minor
      - factor from the coupled model (about x2.2 or x0.45)
-     - not built yet: the equation study and the ``r1_scaled`` fault
+     - the equation study gives the crossings on the kit model and recommends x4.1 at Nx = 1
+       (``make study``, report section on the npn13G2 port); the ``r1_scaled`` fault is not built
+       yet
    * - 11
      - skin effect fixed at 5 GHz reads Q about 20% high at 10 GHz
      - minor
      - two-branch ladder in the pi model
-     - not built yet: the inductor model's test at two frequencies
+     - ``tests/test_inductor_model.py::test_skin_ladder_follows_closed_form`` (2, 5 and 10 GHz)
    * - 12
      - a 5 nm grid accepts w = 1.18 um with ng = 4, whose 0.295 um fingers the kit draws without
        contacts

@@ -14,6 +14,7 @@ EMITTER_STEP = 1.85  # PCell emitter pitch, um
 RING = 0.5  # the PCell's own substrate ring, um
 BUS = 0.6  # bus width, um
 BUS_GAP = 0.5  # between the ring's pSD and the first bus, um
+WIDE_GAP = 0.25  # Metal2 beside the wide emitter plate (M2.e asks 0.24)
 GUARD_GAP = 1.0  # between the buses and an outer guard ring, um
 
 
@@ -85,11 +86,11 @@ def hbt_array(params: HbtArrayParams, layout: kdb.Layout) -> Primitive:
         # collector up on Metal2
         cx1, cx2 = collector.left + dx, collector.right + dx
         cuts(cell, "Via1", cx1, collector.bottom, cx2, collector.top, margin=0.02)
-        rect(cell, "Metal2", cx1, collector.bottom, cx2, c_low + BUS)
+        rect(cell, "Metal2", cx1, max(collector.bottom, emitter.top + WIDE_GAP), cx2, c_low + BUS)
         # base down on Metal2
         bx1, bx2 = base.left + dx, base.right + dx
         cuts(cell, "Via1", bx1, base.bottom, bx2, base.top, margin=0.02)
-        strap = rect(cell, "Metal2", bx1, b_high - BUS, bx2, base.top)
+        strap = rect(cell, "Metal2", bx1, b_high - BUS, bx2, min(base.top, emitter.bottom - WIDE_GAP))
         if not (params.join_bases or n == 1):
             pin_on_wire(cell, pins, f"B{i + 1}", "Metal2", strap)
         # emitter up to Metal4 and down past the base bus
