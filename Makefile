@@ -15,7 +15,7 @@ export OMP_NUM_THREADS := 1
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SOURCES := $(wildcard madfeed/*.py madfeed/blocks/*.py)
 
-.PHONY: all setup tools build test rules signoff pending study clean
+.PHONY: all setup tools build test rules turns-check ring-check signoff pending study clean
 
 all: build
 
@@ -31,7 +31,17 @@ $(VENV)/.done: requirements.txt
 	$(VENV)/bin/pip install -q -r requirements.txt
 	touch $@
 
-setup: tools $(VENV)/.done
+# klayout-pex needs Python 3.12, so it lives in a virtualenv of its own
+KPEX_VENV := $(ROOT)/.venv-kpex
+KPEX_PYTHON ?= $(firstword $(wildcard $(PYENV_ROOT)/versions/3.12*/bin/python3.12) $(shell command -v python3.12))
+
+$(KPEX_VENV)/.done: requirements-kpex.txt
+	@test -n "$(KPEX_PYTHON)" || { echo "setup: no Python 3.12 for klayout-pex"; exit 1; }
+	$(KPEX_PYTHON) -m venv $(KPEX_VENV)
+	$(KPEX_VENV)/bin/pip install -q -r requirements-kpex.txt
+	touch $@
+
+setup: tools $(VENV)/.done $(KPEX_VENV)/.done
 	@mkdir -p $(HOME) $(KLAYOUT_HOME)
 
 # BUILD
@@ -39,17 +49,28 @@ setup: tools $(VENV)/.done
 build/cells/primitives.areas.csv: designs/primitives.toml $(SOURCES) | setup
 	klayout -zz -r madfeed/build.py -rd sizing=designs/primitives.toml -rd out=build
 
-build: setup build/cells/primitives.areas.csv
+# spirals are beyond Magic, so their cells get the project's own extracted netlist
+build/extracted/.done: build/cells/primitives.areas.csv models/inductor.lib
+	$(PY) -m madfeed.extract --all --build build
+	touch $@
+
+build: setup build/cells/primitives.areas.csv build/extracted/.done
 
 # TEST AND SIGN-OFF
 
 test: build
 	$(PY) -m pytest -q tests
-	@$(MAKE) --no-print-directory rules
+	@$(MAKE) --no-print-directory rules turns-check ring-check
 	@$(MAKE) --no-print-directory signoff
 
 rules: build
 	$(PY) -m madfeed.rules build/gds/*.gds
+
+turns-check: build
+	$(PY) -m madfeed.turns_check --build build
+
+ring-check: build
+	$(PY) -m madfeed.ring_check build/cells/*.pins.json
 
 signoff: build
 	@bash scripts/signoff_all.sh $(JOBS) $(CONFIGS)

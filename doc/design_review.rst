@@ -52,7 +52,9 @@ First review
      - the spiral's shunt capacitance is written as explicit capacitors, the model's own turned off
      - the two forms are equal in an AC run
        (``tests/test_inductor_model.py::test_shunt_off_with_explicit_elements_equals_full_model``);
-       the lone spiral in ``signoff/primitives.toml`` is not built yet
+       the four spirals of ``signoff/primitives.toml`` pass pex with 1.05 to 1.08 times Magic's
+       capacitance of the uncut cell (``tests/test_extract.py::test_half_of_magic_capacitance``
+       and the table in the primitive datasheet)
    * - 6
      - NF is referenced to the corner temperature
      - serious
@@ -67,7 +69,12 @@ First review
      - LVS does not compare an inductor's turns
      - serious
      - own check of turns and outer diameter inside the IND marker, with a planted wrong-turns case
-     - not built yet: the turns check with the inductor primitive
+     - ``make turns-check`` and ``tests/test_turns_check.py``, with the planted fault
+       ``tests/faults/inductor_extra_turn.patch`` run by signoff's fault check in
+       ``signoff/primitives.toml``. The finding's own numbers do not hold for this PCell: four
+       turns of 5 um need d of at least 84.76 um, and the PCell silently enlarges a smaller d, so
+       four turns at d = 60 um are drawn as about 2.7 nH and 137 um across. The check measures d
+       as well as the turns, so it catches that enlargement too
    * - 9
      - inner operating points probed by device name on the extracted netlist void the run
      - serious
@@ -98,7 +105,8 @@ First review
      - ``lf_turns_doubled`` at a fixed placement lets the larger spiral's IND marker cut wires
      - minor
      - place each spiral from the bounding box its primitive returns; try each fault on a copy
-     - not built yet: the LNA layout and its fault run
+     - not built yet: the LNA layout and its fault run. The inductor primitive returns its
+       bounding box with the keep-out as its area, ready for that placement
    * - 14
      - pending rows for parts without a configuration can never fail and would be stale under a
        signoff key
@@ -151,4 +159,7 @@ Second review
      - serious
      - an inductor's ring has one gap through Activ and Metal1 and a closed one fails; HBT arrays and
        mirrors keep closed rings
-     - not built yet: ``madfeed:ring_check:inductor_gap``
+     - ``madfeed/ring_check.py`` asks an inductor's ring for one cut of at least 1 um through Activ
+       and Metal1 and fails a closed ring, while HBT arrays and mirrors keep closed rings
+       (``tests/test_ring_check.py``, and ``tests/test_inductor.py`` on a kit spiral whose cut is
+       filled in). The inductor primitive draws its ring with one 2 um cut

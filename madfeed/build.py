@@ -7,6 +7,7 @@ Runs inside KLayout, which loads the kit's PCells:
 import json
 import sys
 import tomllib
+from functools import partial
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -18,12 +19,20 @@ import klayout.db as kdb  # noqa: E402
 from madfeed import kit  # noqa: E402
 from madfeed.guard_ring import GuardRingParams, guard_ring  # noqa: E402
 from madfeed.hbt_array import HbtArrayParams, hbt_array  # noqa: E402
+from madfeed.inductor import InductorParams, inductor  # noqa: E402
+from madfeed.mim_array import MimArrayParams, mim_array  # noqa: E402
 from madfeed.nmos_mirror import NmosMirrorParams, nmos_mirror  # noqa: E402
+from madfeed.resistor_string import ResistorStringParams, resistor_string  # noqa: E402
 
 KINDS = {
     "hbt_array": (HbtArrayParams, hbt_array),
     "nmos_mirror": (NmosMirrorParams, nmos_mirror),
     "guard_ring": (GuardRingParams, guard_ring),
+    # the sizing file's kind names the resistor, so the string's own kind is bound here
+    "rppd": (partial(ResistorStringParams, kind="rppd"), resistor_string),
+    "rsil": (partial(ResistorStringParams, kind="rsil"), resistor_string),
+    "mim_array": (MimArrayParams, mim_array),
+    "inductor": (InductorParams, inductor),
 }
 
 
@@ -76,6 +85,15 @@ def read_sizing(path: Path) -> list:
     return cells
 
 
+def ringed(kind, params) -> bool:
+    """Whether the cell asks for a ring beyond the one every HBT array and mirror has."""
+    if kind == "hbt_array":
+        return params.guard
+    if kind == "inductor":
+        return params.ring
+    return False
+
+
 def build_cell(kind, params, out: Path) -> dict:
     layout = kdb.Layout()
     layout.dbu = 0.001
@@ -100,7 +118,7 @@ def build_cell(kind, params, out: Path) -> dict:
               "ports": primitive.ports, "area_um2": primitive.area_um2,
               "bbox": [round(box.left, 4), round(box.bottom, 4),
                        round(box.right, 4), round(box.top, 4)],
-              "ringed": getattr(params, "guard", False)}
+              "ringed": ringed(kind, params)}
     (out / "cells" / f"{params.name}.pins.json").write_text(json.dumps(record, indent=1) + "\n")
     return record
 

@@ -37,14 +37,20 @@ def rows_width(rows: int) -> float:
     return round(rows * 0.16 + (rows - 1) * 0.18 + 2 * CONT_EDGE, 6)
 
 
-def draw_ring(cell: kdb.Cell, x1, y1, x2, y2, ring=0.5, rows=1, psd=True) -> list:
-    """A contacted substrate ring whose inner edge is the box; returns its four Metal1 sides."""
+def draw_ring(cell: kdb.Cell, x1, y1, x2, y2, ring=0.5, rows=1, psd=True, cut=None) -> list:
+    """A contacted substrate ring whose inner edge is the box; returns its Metal1 sides.
+
+    CUT = (left, right) leaves that opening in the top side, so the ring is no closed loop.
+    """
     sides = [
         (x1 - ring, y1 - ring, x1, y2 + ring),  # left
         (x2, y1 - ring, x2 + ring, y2 + ring),  # right
         (x1, y1 - ring, x2, y1),  # bottom
-        (x1, y2, x2, y2 + ring),  # top
     ]
+    if cut is None:
+        sides.append((x1, y2, x2, y2 + ring))
+    else:
+        sides += [(x1, y2, cut[0], y2 + ring), (cut[1], y2, x2, y2 + ring)]
     metal = []
     for i, (a, b, c, d) in enumerate(sides):
         rect(cell, "Activ", a, b, c, d)
@@ -55,12 +61,16 @@ def draw_ring(cell: kdb.Cell, x1, y1, x2, y2, ring=0.5, rows=1, psd=True) -> lis
             # keep the side rows clear of the corner contacts by one contact space
             cuts_between(cell, a, b, c, d, ring, rows)
     if psd:
+        layout = cell.layout()
         outer = kdb.DBox(x1 - ring - PSD_OVER_ACTIV, y1 - ring - PSD_OVER_ACTIV,
                          x2 + ring + PSD_OVER_ACTIV, y2 + ring + PSD_OVER_ACTIV)
         inner = kdb.DBox(x1 + PSD_OVER_ACTIV, y1 + PSD_OVER_ACTIV,
                          x2 - PSD_OVER_ACTIV, y2 - PSD_OVER_ACTIV)
-        layout = cell.layout()
         region = kdb.Region(outer.to_itype(layout.dbu)) - kdb.Region(inner.to_itype(layout.dbu))
+        if cut is not None:
+            opening = kdb.DBox(cut[0] + PSD_OVER_ACTIV, y2 - 1.0, cut[1] - PSD_OVER_ACTIV,
+                               y2 + ring + 1.0)
+            region -= kdb.Region(opening.to_itype(layout.dbu))
         cell.shapes(layer_index(layout, "pSD")).insert(region)
     return metal
 

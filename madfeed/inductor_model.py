@@ -12,7 +12,6 @@ from functools import lru_cache
 from pathlib import Path
 
 import numpy as np
-from scipy.optimize import least_squares
 
 from madfeed import kit
 from madfeed.primitive import check_count, check_length, on_grid
@@ -243,6 +242,9 @@ def skin_ratio(f, proc: Process | None = None):
 @lru_cache(maxsize=None)
 def skin_ladder(proc: Process | None = None) -> tuple:
     """Two R||L cells, as (fraction of Rdc, time constant), fitted to skin_ratio over SKIN_BAND."""
+    # scipy is imported here because KLayout's own Python, which draws the spiral, lacks it
+    from scipy.optimize import least_squares
+
     proc = proc or process()
     f = np.geomspace(*SKIN_BAND, 60)
     target = skin_ratio(f, proc)

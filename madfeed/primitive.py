@@ -146,7 +146,7 @@ CUTS = {
 STACK = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5"]
 
 
-ARRAY_SPACE = 0.29  # Vn.b1, cuts in arrays larger than 3 by 3
+ARRAY_SPACE = {"Cont": (4, 0.20), "Via": (3, 0.29)}  # Cnt.b1 and Vn.b1: larger arrays, wider space
 
 
 def cuts(cell: kdb.Cell, cut: str, x1, y1, x2, y2, margin=None):
@@ -155,8 +155,9 @@ def cuts(cell: kdb.Cell, cut: str, x1, y1, x2, y2, margin=None):
     centres = array_in(x1, y1, x2, y2, size, space, margin)
     columns = len({c[0] for c in centres})
     rows = len({c[1] for c in centres})
-    if cut.startswith("Via") and columns > 3 and rows > 3:
-        centres = array_in(x1, y1, x2, y2, size, ARRAY_SPACE, margin)
+    most, wide = ARRAY_SPACE["Cont" if cut == "Cont" else "Via"]
+    if columns > most and rows > most:
+        centres = array_in(x1, y1, x2, y2, size, wide, margin)
     for cx, cy in centres:
         rect(cell, cut, cx - size / 2, cy - size / 2, cx + size / 2, cy + size / 2)
 
@@ -175,7 +176,10 @@ def add_pin(cell: kdb.Cell, pins: list, name: str, layer: str, box: kdb.DBox):
     layout = cell.layout()
     index = layer_index(layout, layer, "pin")
     cell.shapes(index).insert(box)
-    cell.shapes(index).insert(kdb.DText(name, kdb.DTrans(box.center().x, box.center().y)))
+    # Magic reads port labels on the pin purpose, the kit's LVS deck on the text purpose
+    for purpose in ("pin", "text"):
+        text = kdb.DText(name, kdb.DTrans(box.center().x, box.center().y))
+        cell.shapes(layer_index(layout, layer, purpose)).insert(text)
     pins.append(Pin(name, layer, box))
 
 

@@ -24,7 +24,7 @@ def pins_of(record):
 
 def test_library_has_every_kind(built):
     kinds = {record["kind"] for record in built.values()}
-    assert kinds == {"hbt_array", "nmos_mirror", "guard_ring"}
+    assert kinds == {"hbt_array", "nmos_mirror", "guard_ring", "rppd", "rsil", "mim_array", "inductor"}
 
 
 def test_pins_on_track(built):
@@ -71,7 +71,8 @@ def test_subckt_ports_equal_pins(built):
 
 
 def test_subckt_holds_only_kit_devices(built):
-    kit_devices = {"npn13G2", "sg13_lv_nmos", "rppd", "rsil", "cap_cmim"}
+    # inductor is the device the kit's LVS deck extracts, simulated by models/inductor.lib
+    kit_devices = {"npn13G2", "sg13_lv_nmos", "rppd", "rsil", "cap_cmim", "inductor"}
     for name in built:
         for line in (BUILD / "cells" / f"{name}.spice").read_text().splitlines()[1:-1]:
             words = line.split()

@@ -1,0 +1,17 @@
+MIM arrays, capacitance from the plate current at 100 MHz
+* TOP is driven with 1 V AC and BOT is held at ground through a 0 V source, so
+* the TOP plate's capacitance to the substrate stays out of the reading
+XC1 t1 b1 mim_1p
+VT1 t1 0 dc 0 ac 1
+VB1 b1 0 0
+XC2 t2 b2 mim_8p
+VT2 t2 0 dc 0 ac 1
+VB2 b2 0 0
+
+.control
+ac lin 1 100meg 100meg
+let mim_1p_pf = abs(imag(i(vb1))) / (2 * pi * 100e6) * 1e12
+let mim_8p_pf = abs(imag(i(vb2))) / (2 * pi * 100e6) * 1e12
+print mim_1p_pf mim_8p_pf
+.endc
+.end

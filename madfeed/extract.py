@@ -1,0 +1,331 @@
+"""Own extraction of a cell that holds kit spirals, for signoff's 'extracted' netlist.
+
+Each spiral is cut out along its IND marker and replaced by its `inductor` line with the model's
+shunt network off, the shunt network is written as explicit elements, and the rest of the wiring
+is extracted as C by Magic with the kit's tech file, or by klayout-pex where Magic cannot run.
+"""
+
+from __future__ import annotations
+
+import argparse
+import os
+import re
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import klayout.db as kdb
+
+from madfeed import kit
+from madfeed.inductor_model import PITCH_STEP, Spiral, shunt_elements
+from madfeed.turns_check import TurnsError, measure, spiral_cells
+
+ROOT = Path(__file__).resolve().parent.parent
+MAGICRC = "libs.tech/magic/ihp-sg13g2.magicrc"
+CUT_LAYERS = ("Metal1", "Via1", "Metal2", "Via2", "Metal3", "Via3", "Metal4", "Via4", "Metal5",
+              "TopVia1", "TopMetal1", "TopVia2", "TopMetal2")
+CONNECTIONS = [("Metal1", "Via1", "Metal2"), ("Metal2", "Via2", "Metal3"),
+               ("Metal3", "Via3", "Metal4"), ("Metal4", "Via4", "Metal5"),
+               ("Metal5", "TopVia1", "TopMetal1"), ("TopMetal1", "TopVia2", "TopMetal2")]
+
+
+class ExtractError(RuntimeError):
+    pass
+
+
+# TOOL CHOICE
+
+def magic_exe():
+    return os.environ.get("MADFEED_MAGIC", shutil.which("magic") or "")
+
+
+def kpex_exe():
+    given = os.environ.get("MADFEED_KPEX")
+    if given is not None:
+        return given
+    local = ROOT / ".venv-kpex/bin/kpex"
+    return str(local) if local.exists() else (shutil.which("kpex") or "")
+
+
+def choose_tool(magic: str, magicrc_present: bool, kpex: str) -> str:
+    """'magic' where Magic and the kit's tech file are there, else 'kpex', else an error."""
+    if magic and Path(magic).is_file() and magicrc_present:
+        return "magic"
+    if kpex and Path(kpex).is_file():
+        return "kpex"
+    reasons = []
+    if not (magic and Path(magic).is_file()):
+        reasons.append(f"Magic not found ({magic or 'not on PATH'})")
+    elif not magicrc_present:
+        reasons.append("the kit's Magic tech file is missing")
+    reasons.append(f"klayout-pex not found ({kpex or 'no .venv-kpex and not on PATH'})")
+    raise ExtractError("no extractor can run: " + "; ".join(reasons))
+
+
+# CUTTING THE SPIRALS OUT
+
+def layer(layout, name, purpose="drawing"):
+    return layout.layer(*kit.layer(f"{name}.{purpose}"))
+
+
+def spiral_terminals(layout, top, marker: kdb.Polygon) -> dict:
+    """LA and LB of one spiral: the kit's IND pins inside the marker, as boxes."""
+    found = {}
+    pins = kdb.Region(top.begin_shapes_rec(layer(layout, "IND", "pin")))
+    texts = top.begin_shapes_rec(layer(layout, "IND", "text"))
+    labels = []
+    while not texts.at_end():
+        shape = texts.shape()
+        if shape.is_text():
+            labels.append((shape.text.string, texts.trans() * shape.text.trans.disp.to_p()))
+        texts.next()
+    for pin in pins.each():
+        if not pin.bbox().overlaps(marker.bbox()):
+            continue
+        names = [name for name, point in labels if pin.bbox().contains(point)]
+        if len(names) != 1 or names[0] not in ("LA", "LB"):
+            raise ExtractError(f"spiral pin at {pin.bbox().to_dtype(layout.dbu)} carries {names}")
+        found[names[0]] = pin.bbox()
+    if set(found) != {"LA", "LB"}:
+        raise ExtractError(f"spiral at {marker.bbox().to_dtype(layout.dbu)} has terminals {sorted(found)}")
+    return found
+
+
+def net_names(layout, top, probes: dict) -> dict:
+    """The label of the net under each probe point on a lead metal, or None where it has none."""
+    l2n = kdb.LayoutToNetlist(kdb.RecursiveShapeIterator(layout, top, []))
+    regions = {}
+    for name in CUT_LAYERS:
+        regions[name] = l2n.make_layer(layer(layout, name), name)
+    for lower, via, upper in CONNECTIONS:
+        l2n.connect(regions[lower])
+        l2n.connect(regions[via])
+        l2n.connect(regions[upper])
+        l2n.connect(regions[lower], regions[via])
+        l2n.connect(regions[via], regions[upper])
+    for name in ("Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1", "TopMetal2"):
+        for purpose in ("pin", "text"):
+            labels = l2n.make_text_layer(layer(layout, name, purpose), f"{name}.{purpose}")
+            l2n.connect(regions[name], labels)
+    l2n.extract_netlist()
+    names = {}
+    for key, point in probes.items():
+        names[key] = None
+        for metal in ("TopMetal1", "TopMetal2"):
+            net = l2n.probe_net(regions[metal], point.to_dtype(layout.dbu))
+            if net is not None and net.name:
+                names[key] = net.name
+                break
+    return names
+
+
+def cut_spirals(gds: Path, out: Path):
+    """Write GDS OUT without the spirals; return [(Spiral, LA net, LB net)]."""
+    layout = kdb.Layout()
+    try:
+        layout.read(str(gds))
+    except RuntimeError as err:
+        raise ExtractError(f"{gds}: cannot read layout ({err})") from None
+    tops = layout.top_cells()
+    if len(tops) != 1:
+        raise ExtractError(f"{gds}: expected one top cell, found {len(tops)}")
+    top = tops[0]
+    try:
+        drawn = measure(layout, top)
+    except TurnsError as err:
+        raise ExtractError(str(err)) from None
+    markers = list(kdb.Region(top.begin_shapes_rec(layer(layout, "IND"))).merged().each())
+    if not markers:
+        raise ExtractError(f"{gds}: no IND marker, so no spiral to cut out")
+
+    spirals = []
+    probes = {}
+    for n, marker in enumerate(sorted(markers, key=lambda m: (m.bbox().left, m.bbox().bottom))):
+        terminals = spiral_terminals(layout, top, marker)
+        record = next(m for m in drawn if marker.bbox().contains(
+            kdb.DPoint(m.x, m.y).to_itype(layout.dbu)))
+        spirals.append((n + 1, record, terminals))
+        for side, box in terminals.items():
+            outside = kdb.Region(box) - kdb.Region(marker)
+            if outside.is_empty():
+                raise ExtractError(f"spiral {n + 1} terminal {side} has no lead outside its marker")
+            probes[(n + 1, side)] = outside.bbox().center()
+
+    top.flatten(-1, True)
+    keep_out = kdb.Region()
+    for marker in markers:
+        keep_out.insert(marker)
+    for name in CUT_LAYERS:
+        for purpose in ("drawing", "pin"):
+            if f"{name}.{purpose}" not in kit.layers():
+                continue
+            index = layer(layout, name, purpose)
+            shapes = top.shapes(index)
+            kept = kdb.Region(shapes) - keep_out
+            texts = [s.text for s in shapes.each() if s.is_text()
+                     and not keep_out.interacting(kdb.Region(kdb.Box(s.text.trans.disp.to_p(),
+                                                                      s.text.trans.disp.to_p()))).count()]
+            shapes.clear()
+            shapes.insert(kept)
+            for text in texts:
+                shapes.insert(text)
+    for name in ("IND", "TEXT"):
+        for purpose in ("drawing", "pin", "text"):
+            if f"{name}.{purpose}" in kit.layers():
+                top.shapes(layer(layout, name, purpose)).clear()
+    # unlabelled spiral nets get a name of their own on the lead stub
+    names = net_names(layout, top, probes)
+    text_layers = [layer(layout, metal, "text") for metal in ("TopMetal1", "TopMetal2")]
+    result = []
+    for n, record, _ in spirals:
+        nets = {}
+        for side in ("LA", "LB"):
+            name = names[(n, side)] or f"L{n}_{side}"
+            if names[(n, side)] is None:
+                point = probes[(n, side)]
+                for index in text_layers:
+                    top.shapes(index).insert(kdb.Text(name, kdb.Trans(point.x, point.y)))
+            nets[side] = name
+        # the PCell draws every turn one 10 nm step wider apart than its s
+        space = round(record.s - PITCH_STEP, 2) if record.turns > 1 else 2.1
+        spiral = Spiral(round(record.w, 2), space, round(record.d, 2), record.turns)
+        result.append((spiral, nets["LA"], nets["LB"]))
+    layout.write(str(out))
+    return top.name, result
+
+
+# EXTRACTORS
+
+def run_magic(gds: Path, cell: str, folder: Path) -> list:
+    script = folder / "extract.tcl"
+    netlist = folder / "magic.spice"
+    script.write_text("\n".join([
+        "gds readonly true",
+        f"gds read {gds}",
+        f"load {cell}",
+        "select top cell",
+        f"extract path {folder}",
+        "extract all",
+        "ext2spice cthresh 0",
+        "ext2spice format ngspice",
+        f"ext2spice -o {netlist}",
+        "quit -noprompt",
+    ]) + "\n")
+    rc = kit.kit_file(MAGICRC)
+    proc = subprocess.run([magic_exe(), "-dnull", "-noconsole", "-rcfile", str(rc), str(script)],
+                          cwd=folder, capture_output=True, text=True, stdin=subprocess.DEVNULL)
+    (folder / "magic.out").write_text(proc.stdout + proc.stderr)
+    if proc.returncode != 0 or not netlist.is_file():
+        raise ExtractError(f"Magic failed on {gds} (exit {proc.returncode}):\n"
+                           + (proc.stdout + proc.stderr)[-1500:])
+    return element_lines(netlist.read_text(), netlist)
+
+
+def run_kpex(gds: Path, cell: str, folder: Path) -> list:
+    netlist = folder / "kpex.spice"
+    env = dict(os.environ, PDK="ihp-sg13g2")
+    proc = subprocess.run([kpex_exe(), "extract", "--pdk", "ihp-sg13g2", "--2.5D", "--gds", str(gds),
+                           "--cell", cell, "--out-dir", str(folder / "kpex"), "--out-netlist",
+                           str(netlist), "--threads", "1", "--tool-version-checks", "warn"],
+                          capture_output=True, text=True, env=env, stdin=subprocess.DEVNULL)
+    (folder / "kpex.out").write_text(proc.stdout + proc.stderr)
+    if proc.returncode != 0 or not netlist.is_file():
+        raise ExtractError(f"klayout-pex failed on {gds} (exit {proc.returncode}):\n"
+                           + (proc.stdout + proc.stderr)[-1500:])
+    return element_lines(netlist.read_text(), netlist)
+
+
+def element_lines(text: str, source) -> list:
+    """Capacitors of an extracted netlist; anything else but comments and wrappers is refused."""
+    lines = []
+    for number, line in enumerate(text.splitlines(), 1):
+        stripped = line.strip()
+        if not stripped or stripped.startswith("*") or stripped.lower().startswith((".subckt", ".ends",
+                                                                                    ".end")):
+            continue
+        words = stripped.split()
+        if words[0][0] in "cC" and len(words) == 4:
+            value = words[3]
+            if not re.match(r"^[\d.eE+-]+[fpna]?$", value):
+                raise ExtractError(f"{source}:{number}: cannot read capacitor value {value!r}")
+            lines.append(("C", words[1], words[2], value))
+        else:
+            raise ExtractError(f"{source}:{number}: the cut layout gave {stripped!r}; only wiring "
+                               f"capacitance is expected there")
+    return lines
+
+
+# NETLIST
+
+def schematic_ports(path: Path, cell: str) -> list:
+    if not path.is_file():
+        raise ExtractError(f"{path}: schematic not found")
+    for line in path.read_text().splitlines():
+        words = line.split()
+        if len(words) >= 2 and words[0].lower() == ".subckt" and words[1] == cell:
+            return words[2:]
+    raise ExtractError(f"{path}: no .subckt {cell}")
+
+
+def extract(cell: str, gds: Path, schematic: Path, out: Path, work: Path, substrate="VSS") -> str:
+    tool = choose_tool(magic_exe(), (kit.kit_dir() / MAGICRC).is_file(), kpex_exe())
+    ports = schematic_ports(schematic, cell)
+    if substrate not in ports:
+        raise ExtractError(f"{cell} has no port {substrate} for the spiral substrate")
+    work = work.resolve()
+    if work.exists():
+        shutil.rmtree(work)
+    work.mkdir(parents=True)
+    cut = work / f"{cell}.cut.gds"
+    top, spirals = cut_spirals(gds, cut)
+    if top != cell:
+        raise ExtractError(f"{gds}: top cell {top}, expected {cell}")
+    wiring = run_magic(cut, cell, work) if tool == "magic" else run_kpex(cut, cell, work)
+
+    lines = [f"* Extracted by madfeed/extract.py ({tool}) from {gds.name}; spirals cut out along IND",
+             f".subckt {cell} {' '.join(ports)}"]
+    for i, (_, a, b, value) in enumerate(wiring):
+        a = substrate if a in ("VSUBS", "sub!") else a
+        b = substrate if b in ("VSUBS", "sub!") else b
+        lines.append(f"Cw{i + 1} {a} {b} {value}")
+    for n, (spiral, la, lb) in enumerate(spirals, 1):
+        lines.append(f"XL{n} {la} {lb} {substrate} inductor {spiral.spice_params()} shunt=0")
+        lines += [e.line() for e in shunt_elements(spiral, la, lb, substrate, tag=str(n))]
+    lines.append(f".ends {cell}")
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text("\n".join(lines) + "\n")
+    return tool
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m madfeed.extract")
+    parser.add_argument("cells", nargs="*")
+    parser.add_argument("--build", default="build")
+    parser.add_argument("--all", action="store_true", help="every cell that holds a spiral")
+    args = parser.parse_args(argv)
+    build = Path(args.build)
+    cells = list(args.cells)
+    if args.all:
+        try:
+            cells += spiral_cells(build)
+        except TurnsError as err:
+            print(f"extract: {err}", file=sys.stderr)
+            return 2
+    if not cells:
+        print(f"extract: no cell to extract in {build}", file=sys.stderr)
+        return 2
+    status = 0
+    for cell in cells:
+        try:
+            tool = extract(cell, build / "gds" / f"{cell}.gds", build / "cells" / f"{cell}.spice",
+                           build / "extracted" / f"{cell}.spice", build / "extract" / cell)
+            print(f"extracted {cell} with {tool}")
+        except (ExtractError, kit.KitError, ValueError) as err:
+            print(f"extract {cell}: {err}", file=sys.stderr)
+            status = 2
+    return status
+
+
+if __name__ == "__main__":
+    sys.exit(main())

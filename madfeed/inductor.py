@@ -1,0 +1,86 @@
+"""The kit's inductor2 spiral with LA and LB pins and an optional grounded ring with one gap."""
+
+from __future__ import annotations
+
+from dataclasses import dataclass
+
+import klayout.db as kdb
+
+from madfeed.guard_ring import draw_ring
+from madfeed.inductor_model import Spiral
+from madfeed.primitive import (Primitive, area_um2, cuts, layer_index, pcell, pin_on_wire, rect,
+                               shapes_of, um)
+
+RING_GAP = 1.0  # ring inside edge to the IND keep-out, um
+RING = 0.5
+CUT = 2.0  # opening in the ring, so it is no shorted turn
+
+
+@dataclass(frozen=True)
+class InductorParams:
+    w: float = 5.0  # um
+    s: float = 2.1  # um
+    d: float = 60.0  # inner diameter across flats, um
+    turns: int = 2
+    ring: bool = False  # grounded substrate ring with one cut
+    name: str = "inductor"
+
+    def __post_init__(self):
+        Spiral(self.w, self.s, self.d, self.turns)
+        if not isinstance(self.ring, bool):
+            raise ValueError(f"ring = {self.ring!r} is not true or false")
+
+    @property
+    def spiral(self) -> Spiral:
+        return Spiral(self.w, self.s, self.d, self.turns)
+
+
+def inductor(params: InductorParams, layout: kdb.Layout) -> Primitive:
+    cell = layout.create_cell(params.name)
+    spiral = pcell(layout, "inductor2", {"w": um(params.w), "s": um(params.s), "d": um(params.d),
+                                         "nr_r": params.turns})
+    cell.insert(kdb.DCellInstArray(spiral.cell_index(), kdb.DTrans()))
+    keep_out = shapes_of(layout, spiral, "IND")[0]
+
+    # PORTS ON THE LEADS
+    # Leads are TopMetal1 from two turns up and TopMetal2 on a single turn. TopMetal2 runs
+    # horizontally, so its lead is stretched down to the track at y = -2 um for the pin.
+    pins = []
+    below = kdb.Region(kdb.DBox(keep_out.left, keep_out.bottom - 10, keep_out.right,
+                                keep_out.bottom).to_itype(layout.dbu))
+    for metal in ("TopMetal1", "TopMetal2"):
+        drawn = kdb.Region(spiral.begin_shapes_rec(layer_index(layout, metal))).merged()
+        leads = [p.bbox().to_dtype(layout.dbu) for p in (drawn & below).each()]
+        if leads:
+            break
+    leads.sort(key=lambda b: b.left)
+    if len(leads) != 2:
+        raise RuntimeError(f"inductor2 drew {len(leads)} leads at its edge, expected 2")
+    for name, lead in zip(("LA", "LB"), leads):
+        if metal == "TopMetal1":
+            end = lead
+            pin_on_wire(cell, pins, name, metal, end, size=1.64)
+        else:
+            end = rect(cell, metal, lead.left, lead.bottom - 2.0, lead.right, lead.bottom)
+            pin_on_wire(cell, pins, name, metal, end, size=1.0)
+
+    # RING WITH ONE CUT AT THE TOP
+    if params.ring:
+        x1, y1 = keep_out.left - RING_GAP, keep_out.bottom - RING_GAP
+        x2, y2 = keep_out.right + RING_GAP, keep_out.top + RING_GAP
+        middle = round((x1 + x2) / 2, 3)
+        sides = draw_ring(cell, x1, y1, x2, y2, RING, 1, cut=(middle - CUT / 2, middle + CUT / 2))
+        pin_on_wire(cell, pins, "VSS", "Metal1", sides[0], size=0.3)
+    else:
+        # a bare spiral still has a substrate terminal; a small tie keeps it on a labelled net
+        tie = rect(cell, "Metal1", keep_out.left - 3.0, keep_out.bottom, keep_out.left - 1.0,
+                   keep_out.bottom + 2.0)
+        rect(cell, "Activ", tie.left, tie.bottom, tie.right, tie.top)
+        rect(cell, "pSD", tie.left - 0.03, tie.bottom - 0.03, tie.right + 0.03, tie.top + 0.03)
+        cuts(cell, "Cont", tie.left, tie.bottom, tie.right, tie.top)
+        pin_on_wire(cell, pins, "VSS", "Metal1", tie, size=0.3)
+
+    subckt = (f".subckt {params.name} LA LB VSS\n"
+              f"XL1 LA LB VSS inductor {params.spiral.spice_params()}\n"
+              f".ends {params.name}\n")
+    return Primitive(cell=cell, subckt=subckt, pins=pins, area_um2=area_um2(cell))

@@ -1,0 +1,71 @@
+"""cap_cmim units in rows and columns, bottom plates shared on Metal5, top plates on TopMetal1."""
+
+from __future__ import annotations
+
+from dataclasses import dataclass
+
+import klayout.db as kdb
+
+from madfeed import kit
+from madfeed.primitive import (Primitive, area_um2, check_count, check_length, pcell, pin_on_wire,
+                               rect, shapes_of, snap, um)
+
+GAP = 1.2  # MIM to MIM, twice the Metal5 enclosure so the plates abut
+BUS = 0.8  # Metal5 strip under the array that holds the BOT pin
+TOP_PIN = 1.64  # TopMetal1 minimum width
+
+
+@dataclass(frozen=True)
+class MimArrayParams:
+    w: float = 10.0  # unit width, um
+    l: float = 10.0  # unit length, um
+    rows: int = 1
+    columns: int = 1
+    name: str = "mim"
+
+    def __post_init__(self):
+        # under 2.4 um a unit holds one via row and its TopMetal1 is narrower than 1.64 um
+        check_length("w", self.w, 2.4, 75.0)
+        check_length("l", self.l, 2.4, 75.0)
+        check_count("rows", self.rows, 1, 16)
+        check_count("columns", self.columns, 1, 16)
+
+
+def mim_array(params: MimArrayParams, layout: kdb.Layout) -> Primitive:
+    cell = layout.create_cell(params.name)
+    unit = pcell(layout, "cmim", {"w": um(params.w), "l": um(params.l)})
+    plate = shapes_of(layout, unit, "TopMetal1")[0]
+    bottom = shapes_of(layout, unit, "Metal5")[0]
+    step_x = snap(params.w + GAP)
+    step_y = snap(params.l + GAP)
+    span_x = (params.columns - 1) * step_x
+
+    # SHIFT SO THE TOP PLATE CENTRE SITS ON A TOPMETAL1 TRACK
+    _, pitch, offset = kit.tracks()["TopMetal1"]
+    centre = (plate.left + plate.right + span_x) / 2
+    dx = snap(offset + pitch * round((centre - offset) / pitch) - centre)
+
+    # UNITS
+    for i in range(params.columns):
+        for j in range(params.rows):
+            cell.insert(kdb.DCellInstArray(unit.cell_index(), kdb.DTrans(dx + i * step_x, j * step_y)))
+
+    # SHARED PLATES
+    span_y = (params.rows - 1) * step_y
+    top_plate = rect(cell, "TopMetal1", dx + plate.left, plate.bottom,
+                     dx + plate.right + span_x, plate.top + span_y)
+    rect(cell, "Metal5", dx + bottom.left, bottom.bottom, dx + bottom.right + span_x,
+         bottom.top + span_y)
+    bus = rect(cell, "Metal5", dx + bottom.left, bottom.bottom - BUS, dx + bottom.right + span_x,
+               bottom.bottom)
+
+    pins = []
+    pin_on_wire(cell, pins, "TOP", "TopMetal1", top_plate, size=TOP_PIN)
+    pin_on_wire(cell, pins, "BOT", "Metal5", bus)
+
+    lines = [f".subckt {params.name} TOP BOT"]
+    count = params.rows * params.columns
+    for k in range(count):
+        lines.append(f"XC{k + 1} TOP BOT cap_cmim w={um(params.w)} l={um(params.l)}")
+    lines.append(f".ends {params.name}")
+    return Primitive(cell=cell, subckt="\n".join(lines) + "\n", pins=pins, area_um2=area_um2(cell))

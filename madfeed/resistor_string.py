@@ -1,0 +1,189 @@
+"""rppd or rsil segments in series or in parallel, joined on Metal1, body tied to VSS."""
+
+from __future__ import annotations
+
+from dataclasses import dataclass
+
+import klayout.db as kdb
+
+from madfeed.guard_ring import draw_ring
+from madfeed.primitive import (Primitive, area_um2, check_choice, check_count, check_length, cuts,
+                               pcell, pin_on_wire, rect, shapes_of, snap, um)
+
+KINDS = ("rppd", "rsil")
+CONNECTIONS = ("series", "parallel")
+PS_DEFAULT = 0.18  # the kit's bend spacing, also the model's default
+SAFE_PS = (0.36, 0.7)  # bend spacings the PCell draws clean: up to the first, from the second
+BODY_GAP = 1.0  # PolyRes to PolyRes between segments, um
+LEAD = 0.8  # Metal1 and Metal2 leads and buses, tall enough to hold a track
+LEAD_GAP = 0.3  # between leads and buses on one metal
+TIE_GAP = 0.6  # EXTBlock to the tie's Activ
+RING_GAP = 1.0
+
+
+@dataclass(frozen=True)
+class ResistorStringParams:
+    kind: str = "rppd"
+    w: float = 1.0  # segment width, um
+    l: float = 2.0  # segment length as the PCell takes it, um
+    segments: int = 1
+    connection: str = "series"
+    b: int = 0  # bends per segment
+    ps: float = PS_DEFAULT  # space between bent stripes, um
+    guard: bool = False  # ring around the string, else one tie at the left
+    name: str = "res"
+
+    def __post_init__(self):
+        check_choice("kind", self.kind, KINDS)
+        check_length("w", self.w, 0.5, 50.0)
+        check_length("l", self.l, 0.5, 200.0)
+        check_count("segments", self.segments, 1, 32)
+        check_choice("connection", self.connection, CONNECTIONS)
+        check_length("ps", self.ps, 0.18, 9.99)
+        if self.kind == "rsil":
+            # the kit's rsil PCell takes neither b nor ps and draws a straight body
+            check_count("b", self.b, 0, 0)
+            check_length("ps", self.ps, PS_DEFAULT, PS_DEFAULT)
+        else:
+            check_count("b", self.b, 0, 20)
+        if self.b % 2 == 0 and self.b > 0 and self.ps >= 0.4 - 1e-9:
+            raise ValueError(f"b = {self.b} with ps = {self.ps} um: the kit's PCell draws an even b "
+                             f"with ps of 0.4 um or more broken (allowed ps 0.18 to 0.36 um)")
+        # between these the PCell's own heads break pSD.b, EXTB.b or EXTB.c (tried at w 0.5 to 3 um)
+        if self.b % 2 == 0 and self.b > 0 and self.ps > SAFE_PS[0] + 1e-9:
+            raise ValueError(f"b = {self.b} with ps = {self.ps} um: the kit's PCell breaks the pSD and "
+                             f"EXTBlock spacing (allowed ps 0.18 to {SAFE_PS[0]} um for an even b)")
+        if self.b % 2 == 1 and SAFE_PS[0] + 1e-9 < self.ps < SAFE_PS[1] - 1e-9:
+            raise ValueError(f"b = {self.b} with ps = {self.ps} um: the kit's PCell leaves an EXTBlock "
+                             f"notch under 0.31 um (allowed ps 0.18 to {SAFE_PS[0]} um or "
+                             f"{SAFE_PS[1]} to 9.99 um for an odd b)")
+        if not isinstance(self.guard, bool):
+            raise ValueError(f"guard = {self.guard!r} is not true or false")
+
+    def device_line(self, index: int, plus: str, minus: str) -> str:
+        size = f"w={um(self.w)} l={um(self.l)}"
+        if self.ps != PS_DEFAULT:
+            size += f" ps={um(self.ps)}"
+        return f"XR{index} {plus} {minus} VSS {self.kind} {size} b={self.b}"
+
+
+def terminals(layout, device):
+    """The two Metal1 contact heads of a PCell, first the one nearest the origin."""
+    heads = shapes_of(layout, device, "Metal1")
+    if len(heads) != 2:
+        raise RuntimeError(f"{device.name}: expected two Metal1 heads, found {len(heads)}")
+    return sorted(heads, key=lambda box: (round(box.bottom, 3), box.left))
+
+
+def shifted(box: kdb.DBox, dx: float) -> kdb.DBox:
+    return kdb.DBox(box.left + dx, box.bottom, box.right + dx, box.top)
+
+
+def resistor_string(params: ResistorStringParams, layout: kdb.Layout) -> Primitive:
+    cell = layout.create_cell(params.name)
+    values = {"w": um(params.w), "l": um(params.l)}
+    if params.kind == "rppd":
+        values.update({"b": params.b, "ps": um(params.ps)})
+    device = pcell(layout, params.kind, values)
+    body = shapes_of(layout, device, "PolyRes")[0]
+    block = shapes_of(layout, device, "EXTBlock")[0]
+    first, second = terminals(layout, device)
+    folded = abs(first.bottom - second.bottom) < 1e-6  # both heads at the bottom
+    pitch = snap(body.width() + BODY_GAP)
+    n = params.segments
+
+    # SEGMENTS
+    for i in range(n):
+        cell.insert(kdb.DCellInstArray(device.cell_index(), kdb.DTrans(i * pitch, 0)))
+    low = [shifted(first, i * pitch) for i in range(n)]
+    high = [shifted(second, i * pitch) for i in range(n)]
+    bottom = min(first.bottom, block.bottom)
+    top = max(second.top, block.top)
+    pins = []
+    lines = []
+
+    def lead_down(head, y):
+        return rect(cell, "Metal1", head.left, y, head.right, head.top)
+
+    def lead_up(head, y):
+        return rect(cell, "Metal1", head.left, head.bottom, head.right, y)
+
+    down = snap(bottom - LEAD_GAP - LEAD)
+    up = snap(top + LEAD_GAP + LEAD)
+
+    if params.connection == "series":
+        # JOINS, ALTERNATE ENDS UNLESS FOLDED
+        nets = ["A"] + [f"n{i + 1}" for i in range(n - 1)] + ["B"]
+        for i in range(n - 1):
+            if folded:
+                a, c = high[i], low[i + 1]
+            elif i % 2 == 0:
+                a, c = high[i], high[i + 1]
+            else:
+                a, c = low[i], low[i + 1]
+            rect(cell, "Metal1", a.left, a.bottom, c.right, a.top)
+        for i in range(n):
+            lines.append(params.device_line(i + 1, nets[i], nets[i + 1]))
+        start = lead_down(low[0], down)
+        pin_on_wire(cell, pins, "A", "Metal1", kdb.DBox(start.left, down, start.right, down + LEAD))
+        if folded:
+            end_head, at_top = high[-1], False
+        elif n % 2 == 1:
+            end_head, at_top = high[-1], True
+        else:
+            end_head, at_top = low[-1], False
+        if at_top:
+            lead_up(end_head, up)
+            pin_on_wire(cell, pins, "B", "Metal1",
+                        kdb.DBox(end_head.left, up - LEAD, end_head.right, up))
+        else:
+            lead_down(end_head, down)
+            pin_on_wire(cell, pins, "B", "Metal1",
+                        kdb.DBox(end_head.left, down, end_head.right, down + LEAD))
+        lowest = down
+    else:
+        for i in range(n):
+            lines.append(params.device_line(i + 1, "A", "B"))
+        a_bus = rect(cell, "Metal1", low[0].left, down, low[-1].right, down + LEAD)
+        for head in low:
+            lead_down(head, down)
+        if not folded:
+            b_bus = rect(cell, "Metal1", high[0].left, up - LEAD, high[-1].right, up)
+            for head in high:
+                lead_up(head, up)
+            pin_on_wire(cell, pins, "B", "Metal1", b_bus)
+            lowest = down
+        else:
+            # second heads drop on Metal2 past the A bus to their own bus
+            b_low = snap(down - LEAD_GAP - LEAD)
+            via_y = snap(down + LEAD + LEAD_GAP)
+            for head in high:
+                rect(cell, "Metal1", head.left, via_y, head.right, head.top)
+                cuts(cell, "Via1", head.left, via_y, head.right, head.top)
+                rect(cell, "Metal2", head.left, b_low, head.right, head.top)
+            b_bus = rect(cell, "Metal2", high[0].left, b_low, high[-1].right, b_low + LEAD)
+            pin_on_wire(cell, pins, "B", "Metal2", b_bus)
+            lowest = b_low
+        pin_on_wire(cell, pins, "A", "Metal1", a_bus)
+
+    # SUBSTRATE TIE
+    left = block.left
+    right = block.right + (n - 1) * pitch
+    highest = up if any(p.box.top > top for p in pins) else top
+    if params.guard:
+        ring = draw_ring(cell, snap(left - RING_GAP), snap(lowest - RING_GAP),
+                         snap(right + RING_GAP), snap(highest + RING_GAP), 0.5, 1)
+        pin_on_wire(cell, pins, "VSS", "Metal1", ring[0])
+    else:
+        height = snap(highest - lowest)
+        tie = pcell(layout, "ptap1", {"w": "0.5u", "l": um(height)})
+        x = snap(left - TIE_GAP - 0.5)
+        cell.insert(kdb.DCellInstArray(tie.cell_index(), kdb.DTrans(x, lowest)))
+        strip = shapes_of(layout, tie, "Metal1")[0]
+        pin_on_wire(cell, pins, "VSS", "Metal1",
+                    kdb.DBox(x + strip.left, lowest + strip.bottom, x + strip.right, lowest + strip.top),
+                    size=0.16)
+
+    head = f".subckt {params.name} A B VSS"
+    text = "\n".join([head] + lines + [f".ends {params.name}"]) + "\n"
+    return Primitive(cell=cell, subckt=text, pins=pins, area_um2=area_um2(cell))

@@ -1,0 +1,166 @@
+import os
+import subprocess
+import sys
+
+import pytest
+
+from conftest import ROOT, run_build
+from madfeed import extract, spice
+from madfeed.extract import ExtractError, choose_tool, element_lines
+
+SIZING = """
+[[cell]]
+name = "spiral"
+kind = "inductor"
+w = 5.0
+s = 2.1
+d = 60.0
+turns = 2
+"""
+
+
+@pytest.fixture(scope="module")
+def built(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("extract")
+    (folder / "sizing.toml").write_text(SIZING)
+    proc = run_build(folder / "sizing.toml", folder)
+    assert proc.returncode == 0, proc.stdout + proc.stderr
+    return folder
+
+
+def run_extract(folder, **env):
+    return subprocess.run([sys.executable, "-m", "madfeed.extract", "spiral", "--build", str(folder)],
+                          cwd=ROOT, capture_output=True, text=True, env=dict(os.environ, **env))
+
+
+def capacitance(text):
+    total = 0.0
+    for line in text.splitlines():
+        words = line.split()
+        if words and words[0][0] in "cC" and len(words) == 4:
+            total += spice_value(words[3])
+    return total
+
+
+def spice_value(word):
+    scale = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "a": 1e-18}
+    return float(word[:-1]) * scale[word[-1]] if word[-1] in scale else float(word)
+
+
+# TOOL ORDER
+
+def test_magic_first(tmp_path):
+    magic, kpex = tmp_path / "magic", tmp_path / "kpex"
+    magic.write_text("")
+    kpex.write_text("")
+    assert choose_tool(str(magic), True, str(kpex)) == "magic"
+
+
+def test_klayout_pex_without_magic(tmp_path):
+    kpex = tmp_path / "kpex"
+    kpex.write_text("")
+    assert choose_tool(str(tmp_path / "none"), True, str(kpex)) == "kpex"
+    assert choose_tool("", True, str(kpex)) == "kpex"
+
+
+def test_klayout_pex_without_magic_tech(tmp_path):
+    magic, kpex = tmp_path / "magic", tmp_path / "kpex"
+    magic.write_text("")
+    kpex.write_text("")
+    assert choose_tool(str(magic), False, str(kpex)) == "kpex"
+
+
+def test_neither_fails(tmp_path):
+    with pytest.raises(ExtractError, match="no extractor can run.*Magic not found.*klayout-pex not found"):
+        choose_tool(str(tmp_path / "none"), True, "")
+
+
+# RUNS
+
+def test_magic_run(built):
+    proc = run_extract(built)
+    assert proc.returncode == 0, proc.stderr
+    assert "with magic" in proc.stdout
+    text = (built / "extracted/spiral.spice").read_text()
+    assert "XL1 LA LB VSS inductor w=5e-6 s=2.1e-6 d=60e-6 nr_r=2 shunt=0" in text
+    assert text.count("Cind1_") == 4 and text.count("Rind1_") == 2
+
+
+def test_klayout_pex_run(built):
+    kpex = extract.kpex_exe()
+    assert kpex, "klayout-pex is not installed; make creates .venv-kpex"
+    proc = run_extract(built, MADFEED_MAGIC=str(built / "no-magic"))
+    assert proc.returncode == 0, proc.stderr
+    assert "with kpex" in proc.stdout
+    text = (built / "extracted/spiral.spice").read_text()
+    assert "XL1 LA LB VSS inductor" in text
+
+
+def test_neither_run_fails(built):
+    proc = run_extract(built, MADFEED_MAGIC=str(built / "no-magic"), MADFEED_KPEX="")
+    assert proc.returncode == 2
+    assert "no extractor can run" in proc.stderr
+
+
+def test_missing_gds_fails(tmp_path):
+    (tmp_path / "cells").mkdir()
+    (tmp_path / "cells/spiral.spice").write_text(".subckt spiral LA LB VSS\n.ends spiral\n")
+    proc = run_extract(tmp_path)
+    assert proc.returncode == 2
+    assert "cannot read layout" in proc.stderr or "no such GDS" in proc.stderr
+
+
+def test_unexpected_device_in_cut_layout_fails():
+    with pytest.raises(ExtractError, match="only wiring"):
+        element_lines("C1 a b 1f\nM1 d g s b nmos\n", "x.spice")
+    with pytest.raises(ExtractError, match="cannot read capacitor value"):
+        element_lines("C1 a b one\n", "x.spice")
+
+
+# AGAINST MAGIC AND THE FULL MODEL
+
+def test_half_of_magic_capacitance(built, tmp_path):
+    """Magic on the uncut spiral counts its metal; our netlist must hold at least half of it."""
+    proc = run_extract(built)
+    assert proc.returncode == 0, proc.stderr
+    ours = capacitance((built / "extracted/spiral.spice").read_text())
+    lines = extract.run_magic(built / "gds/spiral.gds", "spiral", tmp_path)
+    magic = sum(spice_value(value) for _, _, _, value in lines)
+    assert magic == pytest.approx(10.4e-15, rel=0.15)
+    assert ours / magic >= 0.5
+    assert ours / magic == pytest.approx(1.08, abs=0.1)  # ratio written in doc/primitives.rst
+
+
+def test_extracted_equals_schematic_in_ac(built, tmp_path):
+    """The cut netlist with explicit shunt elements against the schematic's full model."""
+    proc = run_extract(built)
+    assert proc.returncode == 0, proc.stderr
+    deck = [
+        "spiral one-port, LB grounded",
+        f".include {ROOT / 'models/inductor.lib'}",
+        (built / "cells/spiral.spice").read_text().replace(".subckt spiral", ".subckt schem"),
+        (built / "extracted/spiral.spice").read_text(),
+        "VA a 0 dc 0 ac 1",
+        "XS a 0 0 schem",
+        "VB b 0 dc 0 ac 1",
+        "XE b 0 0 spiral",
+        ".control",
+        "ac lin 1 2e9 2e9",
+        "let zs = -1 / i(va)",
+        "let ze = -1 / i(vb)",
+        "let rs2 = real(zs)", "let xs2 = imag(zs)", "let re2 = real(ze)", "let xe2 = imag(ze)",
+        "print rs2 xs2 re2 xe2",
+        "ac lin 1 10e9 10e9",
+        "let zs = -1 / i(va)",
+        "let ze = -1 / i(vb)",
+        "let rs10 = real(zs)", "let xs10 = imag(zs)", "let re10 = real(ze)", "let xe10 = imag(ze)",
+        "print rs10 xs10 re10 xe10",
+        ".endc",
+        ".end",
+    ]
+    values = spice.measures(spice.run("\n".join(deck), tmp_path, "compare"))
+    for f in ("2", "10"):
+        zs = complex(values[f"rs{f}"], values[f"xs{f}"])
+        ze = complex(values[f"re{f}"], values[f"xe{f}"])
+        assert abs(ze - zs) / abs(zs) < 0.03, (f, zs, ze)
+        assert zs.imag > 0 and ze.imag > 0

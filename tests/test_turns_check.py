@@ -1,0 +1,115 @@
+import shutil
+import subprocess
+from pathlib import Path
+
+import klayout.db as kdb
+import pytest
+
+from conftest import ROOT, klayout_env, run_build
+from madfeed.turns_check import TurnsError, check, load, measure
+
+SIZING = """
+[[cell]]
+name = "spiral"
+kind = "inductor"
+w = 5.0
+s = 2.1
+d = 60.0
+turns = 2
+"""
+
+
+@pytest.fixture(scope="module")
+def spiral(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("turns")
+    (folder / "sizing.toml").write_text(SIZING)
+    proc = run_build(folder / "sizing.toml", folder)
+    assert proc.returncode == 0, proc.stdout + proc.stderr
+    return folder / "gds/spiral.gds", folder / "cells/spiral.spice"
+
+
+def netlist(tmp_path, *lines):
+    path = tmp_path / "n.spice"
+    path.write_text(".subckt x LA LB VSS\n" + "\n".join(lines) + "\n.ends x\n")
+    return path
+
+
+def test_drawn_spiral_is_measured(spiral):
+    layout, top = load(spiral[0])
+    (found,) = measure(layout, top)
+    assert (found.turns, found.w, found.d) == (2, 5.0, 60.0)
+    assert found.s == pytest.approx(2.11)  # the PCell adds 10 nm per turn
+    assert found.outer == pytest.approx(84.22)
+
+
+def test_right_spiral_passes(spiral):
+    assert check(*spiral) == []
+
+
+def test_wrong_turns_in_netlist_fails(spiral, tmp_path):
+    wrong = netlist(tmp_path, "XL1 LA LB VSS inductor w=5e-6 s=2.1e-6 d=60e-6 nr_r=3")
+    (finding,) = check(spiral[0], wrong)
+    assert "2 turns" in finding and "3 turns" in finding
+
+
+def test_wrong_diameter_fails(spiral, tmp_path):
+    wrong = netlist(tmp_path, "XL1 LA LB VSS inductor w=5e-6 s=2.1e-6 d=61e-6 nr_r=2")
+    assert len(check(spiral[0], wrong)) == 1
+
+
+def test_diameter_just_inside_tolerance_passes(spiral, tmp_path):
+    near = netlist(tmp_path, "XL1 LA LB VSS inductor w=5e-6 s=2.1e-6 d=60.5e-6 nr_r=2")
+    assert check(spiral[0], near) == []
+
+
+def test_extra_netlist_line_fails_in_either_order(spiral, tmp_path):
+    right = "XL1 LA LB VSS inductor w=5e-6 s=2.1e-6 d=60e-6 nr_r=2"
+    other = "XL2 LA LB VSS inductor w=5e-6 s=2.1e-6 d=85e-6 nr_r=3"
+    for lines in ((right, other), (other, right)):
+        findings = check(spiral[0], netlist(tmp_path, *lines))
+        assert findings == ["1 spirals drawn, 2 inductor lines in " + str(tmp_path / "n.spice")]
+
+
+def test_garbled_netlist_fails(spiral, tmp_path):
+    with pytest.raises(TurnsError, match="cannot read d and nr_r"):
+        check(spiral[0], netlist(tmp_path, "XL1 LA LB VSS inductor w=5e-6 d=sixty nr_r=2"))
+    with pytest.raises(TurnsError, match="no whole number"):
+        check(spiral[0], netlist(tmp_path, "XL1 LA LB VSS inductor w=5e-6 d=60e-6 nr_r=2.5"))
+
+
+def test_missing_inputs_fail(spiral, tmp_path):
+    with pytest.raises(TurnsError, match="no such GDS"):
+        check(tmp_path / "none.gds", spiral[1])
+    with pytest.raises(TurnsError, match="no such netlist"):
+        check(spiral[0], tmp_path / "none.spice")
+    garbled = tmp_path / "garbled.gds"
+    garbled.write_bytes(b"no layout")
+    with pytest.raises(TurnsError, match="cannot read layout"):
+        check(garbled, spiral[1])
+
+
+def test_marker_without_spiral_fails(tmp_path):
+    layout = kdb.Layout()
+    top = layout.create_cell("empty_marker")
+    top.shapes(layout.layer(27, 0)).insert(kdb.DBox(0, 0, 50, 50))
+    gds = tmp_path / "m.gds"
+    layout.write(str(gds))
+    with pytest.raises(TurnsError, match="holds no TopMetal2"):
+        measure(*load(gds))
+
+
+def test_planted_extra_turn_is_caught(tmp_path):
+    copy = tmp_path / "copy"
+    shutil.copytree(ROOT / "madfeed", copy / "madfeed", ignore=shutil.ignore_patterns("__pycache__"))
+    patch = ROOT / "tests/faults/inductor_extra_turn.patch"
+    applied = subprocess.run(["patch", "-p1", "-i", str(patch)], cwd=copy, capture_output=True,
+                             text=True)
+    assert applied.returncode == 0, applied.stdout + applied.stderr
+    (tmp_path / "sizing.toml").write_text(SIZING)
+    proc = subprocess.run(["klayout", "-zz", "-r", str(copy / "madfeed/build.py"), "-rd",
+                           f"sizing={tmp_path / 'sizing.toml'}", "-rd", f"out={tmp_path / 'out'}"],
+                          cwd=copy, capture_output=True, text=True,
+                          env=klayout_env())
+    assert proc.returncode == 0, proc.stdout + proc.stderr
+    findings = check(tmp_path / "out/gds/spiral.gds", tmp_path / "out/cells/spiral.spice")
+    assert len(findings) == 1 and "3 turns" in findings[0]

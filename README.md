@@ -11,7 +11,12 @@ switched pi attenuator.
 | command | what it does |
 |---|---|
 | `make` | sets up what is missing (Debian tools, a virtualenv in `.venv` with `--system-site-packages`) and builds every layout, netlist and area table into `build/` |
-| `make test` | runs the own tests, then `signoff run` on every configuration in `signoff/`, and ends with the verdicts and the pending list |
+| `make test` | runs the own tests and layout checks, then `signoff run` on every configuration in `signoff/`, and ends with the verdicts and the pending list |
+
+`make test` also runs the project's own layout checks on every built cell: `make rules` (LU.b and
+wide-metal spacing), `make turns-check` (spiral turns and diameter against the netlist) and
+`make ring-check` (substrate rings around HBTs, mirrors and spirals). `make study` writes the
+equation study's figures into `build/study/`.
 
 `.ci/run` installs the Debian tools it needs and calls `make test`. It passes with an empty HOME,
 because the Makefile points HOME and KLAYOUT_HOME into `build/home`.
@@ -27,6 +32,7 @@ The EDA programs come with the machine, not with a Debian package. `make` checks
 | magic 8.3, netgen 1.5 | extraction and matching, inside signoff |
 | ngspice 45 | benches and characterisation |
 | xschem 3.4, openvaf | schematics and compact models |
+| klayout-pex | extraction of spiral cells where Magic cannot run, in `.venv-kpex` (Python 3.12, made by `make`) |
 | signoff | the project's sign-off |
 
 The kit is `ihp-sg13g2` under `PDK_ROOT`. The Makefile sets `PDK=ihp-sg13g2` and `KLAYOUT_PATH` to
@@ -44,7 +50,9 @@ item that signoff itself cannot judge, with the own check that stands in named i
 
 | path | contents |
 |---|---|
-| `madfeed/` | the package: `kit.py` (paths, layers, tracks), `primitive.py` (types, checks, drawing), one module per primitive, `build.py`, `spice.py`, `drc.py` |
+| `madfeed/` | the package: `kit.py` (paths, layers, tracks), `primitive.py` (types, checks, drawing), one module per primitive, `build.py`, `inductor_model.py`, `extract.py`, `rules.py`, `turns_check.py`, `ring_check.py`, `spice.py`, `drc.py` |
+| `models/` | the generated inductor model library |
+| `study/` | the equation study of the input stage |
 | `designs/` | sizing files (TOML), the only place that holds element values |
 | `benches/` | ngspice decks that signoff runs |
 | `signoff/` | configurations, locked limits, `pending` |
