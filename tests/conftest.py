@@ -32,3 +32,24 @@ def built():
     names = [line.split(",")[0] for line in table.read_text().splitlines()[1:]]
     assert names, f"{table} lists no cell"
     return {name: json.loads((BUILD / "cells" / f"{name}.pins.json").read_text()) for name in names}
+
+
+SPIRAL = """
+[[cell]]
+name = "spiral"
+kind = "inductor"
+w = 5.0
+s = 2.1
+d = 60.0
+turns = 2
+"""
+
+
+@pytest.fixture(scope="session")
+def spiral_build(tmp_path_factory):
+    """A build folder holding one 0.5 nH spiral named spiral."""
+    folder = tmp_path_factory.mktemp("spiral")
+    (folder / "sizing.toml").write_text(SPIRAL)
+    proc = run_build(folder / "sizing.toml", folder)
+    assert proc.returncode == 0, proc.stdout + proc.stderr
+    return folder

@@ -4,28 +4,13 @@ import sys
 
 import pytest
 
-from conftest import ROOT, run_build
+from conftest import ROOT
 from madfeed import extract, spice
 from madfeed.extract import ExtractError, choose_tool, element_lines
 
-SIZING = """
-[[cell]]
-name = "spiral"
-kind = "inductor"
-w = 5.0
-s = 2.1
-d = 60.0
-turns = 2
-"""
-
-
 @pytest.fixture(scope="module")
-def built(tmp_path_factory):
-    folder = tmp_path_factory.mktemp("extract")
-    (folder / "sizing.toml").write_text(SIZING)
-    proc = run_build(folder / "sizing.toml", folder)
-    assert proc.returncode == 0, proc.stdout + proc.stderr
-    return folder
+def built(spiral_build):
+    return spiral_build
 
 
 def run_extract(folder, **env):

@@ -32,6 +32,7 @@ REFUSED = [
     (GuardRingParams, "width", 0.495, "width = 0.495"),
     (GuardRingParams, "width", 2000.005, "width = 2000.005"),
     (GuardRingParams, "height", 0.495, "height = 0.495"),
+    (GuardRingParams, "height", 2000.005, "height = 2000.005"),
     (GuardRingParams, "ring", 0.295, "ring = 0.295"),
     (GuardRingParams, "ring", 10.005, "ring = 10.005"),
     (GuardRingParams, "ring", 0.502, "off the 0.005 um grid"),

@@ -5,27 +5,12 @@ from pathlib import Path
 import klayout.db as kdb
 import pytest
 
-from conftest import ROOT, klayout_env, run_build
+from conftest import ROOT, SPIRAL, klayout_env
 from madfeed.turns_check import TurnsError, check, load, measure
 
-SIZING = """
-[[cell]]
-name = "spiral"
-kind = "inductor"
-w = 5.0
-s = 2.1
-d = 60.0
-turns = 2
-"""
-
-
 @pytest.fixture(scope="module")
-def spiral(tmp_path_factory):
-    folder = tmp_path_factory.mktemp("turns")
-    (folder / "sizing.toml").write_text(SIZING)
-    proc = run_build(folder / "sizing.toml", folder)
-    assert proc.returncode == 0, proc.stdout + proc.stderr
-    return folder / "gds/spiral.gds", folder / "cells/spiral.spice"
+def spiral(spiral_build):
+    return spiral_build / "gds/spiral.gds", spiral_build / "cells/spiral.spice"
 
 
 def netlist(tmp_path, *lines):
@@ -105,7 +90,7 @@ def test_planted_extra_turn_is_caught(tmp_path):
     applied = subprocess.run(["patch", "-p1", "-i", str(patch)], cwd=copy, capture_output=True,
                              text=True)
     assert applied.returncode == 0, applied.stdout + applied.stderr
-    (tmp_path / "sizing.toml").write_text(SIZING)
+    (tmp_path / "sizing.toml").write_text(SPIRAL)
     proc = subprocess.run(["klayout", "-zz", "-r", str(copy / "madfeed/build.py"), "-rd",
                            f"sizing={tmp_path / 'sizing.toml'}", "-rd", f"out={tmp_path / 'out'}"],
                           cwd=copy, capture_output=True, text=True,
