@@ -92,6 +92,20 @@ def spiral_terminals(layout, top, marker: kdb.Polygon) -> dict:
     return found
 
 
+def label_space(layout, top, marker: kdb.Polygon) -> float:
+    """s of a one-turn spiral, which its metal cannot show, from the PCell's own TEXT label."""
+    texts = top.begin_shapes_rec(layer(layout, "TEXT"))
+    while not texts.at_end():
+        shape = texts.shape()
+        if shape.is_text() and marker.inside(texts.trans() * shape.text.trans.disp.to_p()):
+            found = re.search(r"space=([\d.]+)", shape.text.string)
+            if found:
+                return float(found.group(1))
+        texts.next()
+    raise ExtractError(f"one-turn spiral at {marker.bbox().to_dtype(layout.dbu)} carries no "
+                       f"space= label, so its s is unknown")
+
+
 def net_names(layout, top, probes: dict) -> dict:
     """The label of the net under each probe point on a lead metal, or None where it has none."""
     l2n = kdb.LayoutToNetlist(kdb.RecursiveShapeIterator(layout, top, []))
@@ -145,7 +159,12 @@ def cut_spirals(gds: Path, out: Path):
         terminals = spiral_terminals(layout, top, marker)
         record = next(m for m in drawn if marker.bbox().contains(
             kdb.DPoint(m.x, m.y).to_itype(layout.dbu)))
-        spirals.append((n + 1, record, terminals))
+        if record.turns > 1:
+            # the PCell draws every turn one 10 nm step wider apart than its s
+            space = round(record.s - PITCH_STEP, 2)
+        else:
+            space = label_space(layout, top, marker)
+        spirals.append((n + 1, record, space, terminals))
         for side, box in terminals.items():
             outside = kdb.Region(box) - kdb.Region(marker)
             if outside.is_empty():
@@ -157,15 +176,14 @@ def cut_spirals(gds: Path, out: Path):
     for marker in markers:
         keep_out.insert(marker)
     for name in CUT_LAYERS:
-        for purpose in ("drawing", "pin"):
+        for purpose in ("drawing", "pin", "text"):
             if f"{name}.{purpose}" not in kit.layers():
                 continue
             index = layer(layout, name, purpose)
             shapes = top.shapes(index)
             kept = kdb.Region(shapes) - keep_out
             texts = [s.text for s in shapes.each() if s.is_text()
-                     and not keep_out.interacting(kdb.Region(kdb.Box(s.text.trans.disp.to_p(),
-                                                                      s.text.trans.disp.to_p()))).count()]
+                     and not any(m.inside(s.text.trans.disp.to_p()) for m in markers)]
             shapes.clear()
             shapes.insert(kept)
             for text in texts:
@@ -178,7 +196,7 @@ def cut_spirals(gds: Path, out: Path):
     names = net_names(layout, top, probes)
     text_layers = [layer(layout, metal, "text") for metal in ("TopMetal1", "TopMetal2")]
     result = []
-    for n, record, _ in spirals:
+    for n, record, space, _ in spirals:
         nets = {}
         for side in ("LA", "LB"):
             name = names[(n, side)] or f"L{n}_{side}"
@@ -187,8 +205,6 @@ def cut_spirals(gds: Path, out: Path):
                 for index in text_layers:
                     top.shapes(index).insert(kdb.Text(name, kdb.Trans(point.x, point.y)))
             nets[side] = name
-        # the PCell draws every turn one 10 nm step wider apart than its s
-        space = round(record.s - PITCH_STEP, 2) if record.turns > 1 else 2.1
         spiral = Spiral(round(record.w, 2), space, round(record.d, 2), record.turns)
         result.append((spiral, nets["LA"], nets["LB"]))
     layout.write(str(out))

@@ -1,6 +1,9 @@
 import json
 import os
+import shutil
 import subprocess
+import sys
+import tempfile
 from pathlib import Path
 
 import pytest
@@ -53,3 +56,13 @@ def spiral_build(tmp_path_factory):
     proc = run_build(folder / "sizing.toml", folder)
     assert proc.returncode == 0, proc.stdout + proc.stderr
     return folder
+
+
+def generated_cases(generator, build):
+    """A fresh folder of cases written by GENERATOR under BUILD, removed afterwards."""
+    # each run writes its own folder, since the tree is shared and runs may overlap
+    build.mkdir(parents=True, exist_ok=True)
+    folder = Path(tempfile.mkdtemp(prefix="cases-", dir=build))
+    subprocess.run([sys.executable, str(generator), str(folder)], check=True)
+    yield folder
+    shutil.rmtree(folder, ignore_errors=True)

@@ -4,7 +4,7 @@ import sys
 
 import pytest
 
-from conftest import ROOT
+from conftest import ROOT, run_build
 from madfeed import extract, spice
 from madfeed.extract import ExtractError, choose_tool, element_lines
 
@@ -149,3 +149,15 @@ def test_extracted_equals_schematic_in_ac(built, tmp_path):
         ze = complex(values[f"re{f}"], values[f"xe{f}"])
         assert abs(ze - zs) / abs(zs) < 0.03, (f, zs, ze)
         assert zs.imag > 0 and ze.imag > 0
+
+
+def test_one_turn_space_comes_from_the_pcell(tmp_path):
+    """A single turn shows no space in its metal, so s is read from the PCell's label."""
+    (tmp_path / "sizing.toml").write_text('[[cell]]\nname = "spiral"\nkind = "inductor"\n'
+                                          'w = 5.0\ns = 3.0\nd = 108.0\nturns = 1\n')
+    proc = run_build(tmp_path / "sizing.toml", tmp_path)
+    assert proc.returncode == 0, proc.stdout + proc.stderr
+    proc = run_extract(tmp_path)
+    assert proc.returncode == 0, proc.stderr
+    text = (tmp_path / "extracted/spiral.spice").read_text()
+    assert "XL1 LA LB VSS inductor w=5e-6 s=3e-6 d=108e-6 nr_r=1 shunt=0" in text

@@ -1,10 +1,11 @@
 import shutil
 import subprocess
 import sys
-import tempfile
 from pathlib import Path
 
 import pytest
+
+from conftest import generated_cases
 
 from madfeed import ring_check
 
@@ -57,12 +58,7 @@ LONGER_SIDE = {"hbt_two_gaps_a": 5.3, "hbt_two_gaps_b": -5.3,
 
 @pytest.fixture(scope="module")
 def cases():
-    # Each run writes its own folder, since the tree is shared and runs may overlap.
-    BUILD.mkdir(parents=True, exist_ok=True)
-    folder = Path(tempfile.mkdtemp(prefix="cases-", dir=BUILD))
-    subprocess.run([sys.executable, str(GENERATOR), str(folder)], check=True)
-    yield folder
-    shutil.rmtree(folder, ignore_errors=True)
+    yield from generated_cases(GENERATOR, BUILD)
 
 
 def pins(folder, name):

@@ -1,12 +1,12 @@
 import math
 import os
-import shutil
 import subprocess
 import sys
-import tempfile
 from pathlib import Path
 
 import pytest
+
+from conftest import generated_cases
 
 from madfeed import kit, rules
 
@@ -70,12 +70,7 @@ DECK = {
 
 @pytest.fixture(scope="module")
 def cases():
-    # Each run writes its own folder, since the tree is shared and runs may overlap.
-    BUILD.mkdir(parents=True, exist_ok=True)
-    folder = Path(tempfile.mkdtemp(prefix="cases-", dir=BUILD))
-    subprocess.run([sys.executable, str(GENERATOR), str(folder)], check=True)
-    yield folder
-    shutil.rmtree(folder, ignore_errors=True)
+    yield from generated_cases(GENERATOR, BUILD)
 
 
 def run_cli(*paths):
