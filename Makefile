@@ -13,7 +13,7 @@ export OMP_NUM_THREADS := 1
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SOURCES := $(wildcard madfeed/*.py madfeed/*/*.py)
 
-.PHONY: all setup tools build lna test rules turns-check ring-check signoff pending study datasheet clean
+.PHONY: all setup tools build lna test rules turns-check ring-check signoff pending study trade datasheet clean
 
 all: build
 
@@ -66,7 +66,7 @@ LNA_BENCHES := $(patsubst xschem/lna/%.sch,build/lna/benches/%.spice,$(LNA_TESTB
 $(LNA_SHEETS) &: designs/lna.toml xschem/lna/make_lna.py xschem/sheet.py
 	$(PY) xschem/lna/make_lna.py
 
-$(LNA_SMALL_SIGNAL) &: xschem/lna/make_benches.py xschem/sheet.py
+$(LNA_SMALL_SIGNAL) &: xschem/lna/make_benches.py xschem/sheet.py designs/lna.toml
 	$(PY) xschem/lna/make_benches.py
 
 $(LNA_STABILITY) &: xschem/lna/make_stability.py xschem/sheet.py
@@ -113,8 +113,18 @@ signoff: build
 pending:
 	@cat signoff/pending
 
-study: setup
+study: setup lna
 	$(PY) study/equations/run.py --out build/study/equations
+	$(PY) study/inductor/fit.py --out build/study/inductor
+	$(PY) study/inductor/skin.py build/gds/ind_0n5.gds
+	$(PY) study/lna/area.py
+	$(PY) study/lna/gain_budget.py
+	$(PY) study/lna/noise_budget.py
+	$(PY) study/lna/ip3_model.py
+
+# NF against IIP3 over the sizing levers: about 5 min per variant with the three corners at once
+trade: setup lna
+	$(PY) study/lna/trade.py
 
 # DATASHEET
 

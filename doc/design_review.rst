@@ -1,8 +1,9 @@
 Design review table
 ===================
 
-The plan was reviewed before design work, a second review added four cases, and a review of the
-changed plan added findings 16 to 23. Each finding is listed with the case that fails, its
+The plan was reviewed before design work, and a second review added four cases. A review of the
+changed plan added findings 16 to 23 and corrected the buffer, and a review of the buffer choice
+added findings 24 to 27. Each finding is listed with the case that fails, its
 severity, the fix, and the test or run that covers it. A finding whose part is not built yet names
 the part that will carry its test, and that part stands in ``signoff/pending``.
 
@@ -25,26 +26,35 @@ First review
      - Every stage-1 hand model carries IC1 = (VDD - VBE) / R1, and R1 is taken from the study and
        the sizing.
      - ``tests/test_equations.py::test_coupled_model_against_kit_tt`` compares the coupled model of
-       the equation study with a kit operating point at tt. The plain relation does not hold for an
-       Nx = 1 device, and the R1 of a DC match there is given by ``make study`` (Equation study of
-       the input stage, Port to npn13G2 at 1.2 V). The LNA ``op`` bench is not built yet.
+       the equation study with a kit operating point at tt. In the LNA, RE1 is in the loop, and
+       ``tests/test_lna_benches.py::test_q1_current_against_its_bias_relation`` holds
+       IC1 = (VDD - VBE1) / (R1 + RE1) to the ``op_inner`` bench (0.599 against 0.598 mA at tt), with
+       R1 doubled moving it by more than 40%. Figures in the LNA sizing note (Supply current).
    * - 2
      - Q2 sized by emitter ratio alone ignores IC2 Re2 = VT ln(n IC1 / IC2) and lands at 2.27 mA
      - serious
      - Size n from that relation or make the degeneration RF-only.
-     - Not built yet (the LNA sizing report and an ``op`` check).
+     - ``tests/test_lna_benches.py`` holds IC2 of the ``op_inner`` bench to the relation with RE2
+       and REB2 (3.38 mA against 3.18 mA by hand at tt). The sizing sets IC2 from that relation, and
+       the current split per corner is in the LNA sizing note (Supply current).
    * - 3
      - the IIP3 budget leaves out Q1, whose VBE is the input voltage
      - serious
      - A hand model with Q1, Q2 and the beat and second-harmonic impedances, and a bench that states
        its tone spacing.
-     - Not built yet (the Volterra model of the study against the ``ip3`` bench).
+     - ``study/lna/ip3_model.py`` (Volterra series of Q1, Q2, the buffer and the bias devices with
+       the impedances at the beat, the fundamental and the second harmonic) agrees with
+       ``signoff sim signoff/lna.toml ip3 --schematic`` within 0.2 dB at both spacings, both products
+       and three corners, and ``tests/test_lna_ip3_model.py`` holds it to closed forms (LNA sizing
+       note, IIP3).
    * - 4
      - NF, S21, IIP3 and current do not close with resistive degeneration alone
      - serious
      - A joint budget before sizing, inductive degeneration, and three recorded attempts before a
        row is called out of reach.
-     - Not built yet (the LNA sizing report).
+     - The LNA sizing note gives the joint budget, the trade over the levers (inductive degeneration
+       of Q2 among them) from ``make trade``, and more than three recorded attempts. NF stays unmet,
+       and its row stays in ``signoff/pending`` with its best figure.
    * - 5
      - our extracted netlist of a spiral holds under half of Magic's capacitance
      - serious
@@ -160,7 +170,9 @@ Second review
        through a ground plane below it: ``tests/test_extract.py::test_route_inductance_is_the_sum_of_the_drawn_route``,
        ``test_route_over_a_ground_plane_returns_through_it`` and
        ``test_schematic_and_extraction_carry_the_same_route``. The LNA sizing's use of it is not
-       built yet (the ``madfeed:lna`` rows of ``signoff/pending``).
+       built yet (the ``madfeed:lna`` rows of ``signoff/pending``). The sizing's spirals carry the
+       planned route's inductance (15.6 pH on Lin and Lf), and the trade's route variants show its
+       effect (LNA sizing note, Route inductance).
    * - 2
      - with a wide tone spacing the source terminates the beat, and IIP3 can pass at 1 GHz spacing
        and fail for close tones
@@ -207,14 +219,17 @@ Review of the changed plan
      - serious
      - The follower's current is set by an NMOS sink, its base bias leaves that sink headroom, and
        every spiral in sizing is the project's model.
-     - The first sizing (``designs/lna.toml``) sinks the follower by an NMOS mirror, and every spiral
-       of ``xschem/lna/lna.sch`` is the project's ``inductor`` model. The sizing report is not built
-       yet.
+     - ``designs/lna.toml`` sinks the follower by an NMOS mirror with 0.31 V or more of headroom at
+       every corner (``signoff sim signoff/lna.toml op_inner --schematic``), and every spiral of
+       ``xschem/lna/lna.sch`` is the project's ``inductor`` model (LNA sizing note).
    * - 17
      - the spiral keep-outs alone fill the 0.16 mm2 area row
      - serious
      - An area budget spiral by spiral before a lever is chosen.
-     - Not built yet (the LNA sizing report).
+     - ``study/lna/area.py`` tables every spiral from the model with its keep-out, and the LNA sizing
+       note (Core area and spirals) gives the budget before any spiral lever (0.096 mm2 of 0.16 mm2
+       at the kept sizing). ``tests/test_lna_study_tools.py`` holds each keep-out to the square of the
+       outer diameter plus 60 um.
    * - 18
      - Lf as a trace is a short in LVS, its turns fault can open the loop, and the schematic simulates
        the route 0.1 nH short
@@ -224,20 +239,21 @@ Review of the changed plan
      - Lf is a one-turn spiral in ``designs/lna.toml`` whose line carries ``lroute``, and the
        extracted netlist fills the same parameter (second review case 1).
        ``tests/test_inductor.py::test_pins_on_one_layer_for_every_turn_count`` holds the pins on
-       TopMetal2 over one to three turns. The route values of the first sizing are estimates until the
+       TopMetal2 over one to three turns. The route values of the sizing are estimates until the
        layout plans the routes.
    * - 19
      - inductive degeneration gives up the beat-frequency term of the IM3 cancellation
      - serious
      - An Re bypassed at RF keeps the beat term, and the hand model evaluates Z at the beat, the
        fundamental and the second harmonic.
-     - Not built yet (the LNA sizing report and its IIP3 model).
+     - The trade's ``re2_bypass`` (RE2 bypassed by about 5 pF) and ``le2`` variants, and the IIP3
+       model's beat and second-harmonic terms, in the LNA sizing note (IIP3, Trade).
    * - 20
      - a self-biased PTAT loop also solves at zero current
      - serious
      - A start-up branch with no zero-current solution, a supply sweep from 0 V, fast and slow ramps
        and an operating point from near zero, at every corner.
-     - The first sizing biases Q2 and the follower's mirror from resistors to VDD, which have no
+     - The sizing biases Q2 and the follower's mirror from resistors to VDD, which have no
        zero-current state. The ``startup`` bench sweeps the supply from 0 V, ramps it in 1 ns and in
        1 us, and releases the bias nets from 0 V, at every corner, and project rows hold the settled
        supply and Q2 currents within 1% of the operating point. ``tests/test_lna_stability.py``
@@ -263,3 +279,61 @@ Review of the changed plan
        and the feeds are a term of their own (Primitive datasheet, Inductor model), held by
        ``tests/test_inductor_model.py::test_thickness_term_by_hand`` and
        ``test_feeds_against_a_filament_sum``.
+
+Review of the buffer choice
+---------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - no.
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - buffer
+     - the plan's emitter follower was no port of the paper's common-emitter buffer
+     - correction
+     - Both buffers stay open as attempts, and the sizing chooses by the figures, measuring stability,
+       IIP3 and S22 again for the one it keeps.
+     - ``make trade`` runs the follower and the common-emitter buffer (``buffer = "common_emitter"``
+       with Lg, L3 and R3) through the same benches at three corners. The follower is kept for its
+       figures, and the kept point's mu, IIP3 and S22 come from ``signoff run -j 2
+       signoff/lna.toml`` (LNA sizing note, The buffer).
+   * - 24
+     - a mirror on the common-emitter buffer's emitter is the follower's sink again
+     - serious
+     - Q3's emitter grounded, a DC block from Q2's collector to Lg, IC3 from a mirror-fed HBT
+       reference diode through an rppd to Q3's base, and that resistor's beat impedance in the IIP3
+       model.
+     - The trade's ``common_emitter_grounded_reference`` variant draws it so (CC3 from Q2's collector
+       to Lg, RBQ3 from the reference diode QR3 to Q3's base, no emitter resistors), except that QR3 is
+       fed by RR3 from VDD rather than by a mirror. ``study/lna/ip3_model.py
+       --netlist --sizing`` on its netlist sees 1.4 kohm at Q3's base at 10 MHz and reads -13.95 dBm
+       at slow_hot against -13.89 dBm from the ``ip3`` bench. The variant's figures are in the LNA
+       sizing note (The buffer). ``common_emitter_grounded``, which drops only RE3, shows why the
+       diode's emitter resistor must go with it (55 mA at fast_cold).
+   * - 25
+     - the area figures for spiral levers were low
+     - serious
+     - Every spiral tabled from the model, and at most one spiral lever with the common-emitter
+       buffer.
+     - ``study/lna/area.py`` tables each spiral of a sizing from the model, and the trade records the
+       area of every variant (0.096 mm2 with the follower, 0.133 mm2 with the common-emitter buffer's
+       L3, 0.115 mm2 with a Q2 degeneration spiral). LNA sizing note (Core area and spirals).
+   * - 26
+     - L3 alone gives no output match
+     - minor
+     - R3 and S22 on the trade plot.
+     - The trade plot prints S22 beside every point, and the ``common_emitter_r3_down``, ``_r3_up``,
+       ``_no_r3`` and ``_series_r3`` variants move R3 (S22 from -0.6 dB with L3 alone to -7.3 dB with
+       R3 scaled 0.7, where S21 falls to 10.0 dB). LNA sizing note (Stretch rows).
+   * - 27
+     - the out-of-reach path never reached a release
+     - serious
+     - The sizing note's three one-line records go onto the locked row, the project copies the lock
+       again, and the row stays pending and is named in the release notes.
+     - The LNA sizing note (NF out of reach) gives one-line records of the attempts for the lock. The
+       NF row stays in ``signoff/pending`` with its best figure until the lock carries them. Not
+       covered yet: copying the lock again, which waits for the records to be added there.

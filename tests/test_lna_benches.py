@@ -39,6 +39,7 @@ def load_generator():
 
 
 GENERATOR = load_generator()
+INNER_FIGURES = tuple(name for name, _ in GENERATOR.INNER)
 
 
 # NETLISTS AND DECKS
@@ -53,7 +54,7 @@ def netlists(tmp_path_factory):
     (home / ".xschem").mkdir(parents=True)
     env = dict(os.environ, PDK="ihp-sg13g2", HOME=str(home))
     found = {}
-    for name in FIGURES:
+    for name in (*FIGURES, "tb_op_inner"):
         result = subprocess.run([exe, "-n", "-s", "-q", "-x", "--rcfile", str(ROOT / "xschem/xschemrc"),
                                  "-o", str(folder), "--tcl", "set undo_type memory",
                                  str(BENCH_FOLDER / f"{name}.sch")],
@@ -179,13 +180,17 @@ LOAD_OHM = 240.0
 
 
 def mirror_stand_in():
-    """A load resistor and a diode-connected npn13G2 fed with 100 uA, at the bench's mirror device path."""
-    prefix, top, *instances, device = GENERATOR.MIRROR_DEVICE.split(".")
-    assert (prefix, top, device) == ("q", "x1", "qnpn13g2") and instances, GENERATOR.MIRROR_DEVICE
+    """A load resistor and diode-connected npn13G2s fed with 100 uA in all, at the bench's mirror device paths."""
+    paths = [device.split(".") for device in GENERATOR.MIRROR_DEVICES]
+    for prefix, top, *instances, device in paths:
+        assert (prefix, top, device) == ("q", "x1", "qnpn13g2") and instances, paths
+    wrappers = {tuple(path[2:-2]) for path in paths}
+    assert len(wrappers) == 1, "the mirror devices sit in one sub-block"
+    (wrapper,) = wrappers
     # the sense source sits in the collector lead only, so it reads IC without the base current
+    inner = "\n".join(f"{path[-2]} c b vss vss npn13G2 Nx=1" for path in paths)
     cells = []
-    inner = f"{instances[-1]} c b vss vss npn13G2 Nx=1"
-    for depth, instance in enumerate(reversed(instances[:-1])):
+    for depth, instance in enumerate(reversed(wrapper)):
         cells.append("\n".join([f".subckt wrap{depth} c b vss", inner, ".ends"]))
         inner = f"{instance} c b vss wrap{depth}"
     cells.append("\n".join([".subckt lna in out vdd vss", f"RLOAD vdd vss {LOAD_OHM:g}",
@@ -197,7 +202,7 @@ def mirror_stand_in():
 
 def test_testbenches_match_their_generator(tmp_path):
     GENERATOR.main(tmp_path)
-    for name in FIGURES:
+    for name in (*FIGURES, "tb_op_inner"):
         assert (tmp_path / f"{name}.sch").read_text() == (BENCH_FOLDER / f"{name}.sch").read_text(), name
 
 
@@ -255,7 +260,7 @@ def test_truncated_sp_deck_fails(netlists, tmp_path):
 
 
 def test_missing_mirror_device_fails(netlists, tmp_path):
-    cell = mirror_stand_in().replace(GENERATOR.MIRROR_DEVICE.split(".")[-2], "xqother")
+    cell = mirror_stand_in().replace(GENERATOR.MIRROR_DEVICES[0].split(".")[-2], "xqother")
     with pytest.raises(SpiceError, match="no such device"):
         run_bench(netlists, "tb_op", cell, tmp_path)
 
@@ -408,6 +413,54 @@ def lna_cell() -> str:
     return f".include {INDUCTOR_LIBRARY}\n{text}"
 
 
+def test_q1_current_against_its_bias_relation(netlists, tmp_path):
+    """Design review finding 1: Q1 is diode-connected through Lf, so IC1 = (VDD - VBE1) / (R1 + RE1)
+    less its base current. The hand value from the op's VBE1 and the two rppd resistances is within
+    3% of the simulated IC1, and R1 of twice the value moves it by more than 40%."""
+    probes = ["let vbe1_v = v(x1.b1) - v(x1.e1)", "let r1_ohm = @n.x1.xr1.nr1[r_dc]",
+              "let re1_ohm = @n.x1.xre1.nr1[r_dc]", "print vbe1_v r1_ohm re1_ohm"]
+    out = spice.run(bench_deck(netlists["tb_op_inner"], lna_cell(), probes=probes), tmp_path, "tb_op_inner")
+    found = figures(out, INNER_FIGURES + ("vbe1_v", "r1_ohm", "re1_ohm"))
+
+    def hand(r1_ohm):
+        return (1.2 - found["vbe1_v"]) / (r1_ohm + found["re1_ohm"]) * 1e3
+
+    print(f"IC1 {found['ic1_ma']:.3f} mA simulated, {hand(found['r1_ohm']):.3f} mA by hand; "
+          f"R1 {found['r1_ohm']:.1f} ohm, RE1 {found['re1_ohm']:.2f} ohm")
+    assert hand(found["r1_ohm"]) == pytest.approx(found["ic1_ma"], rel=0.03)
+    assert abs(hand(2 * found["r1_ohm"]) / found["ic1_ma"] - 1) > 0.40
+
+
+def test_q2_current_against_its_bias_relation(netlists, tmp_path):
+    """Design review finding 2: with RE2 carrying DC, IC2 RE2 = IREF REB2 + VT ln(n IREF / IC2) - IB2 RB2,
+    n being Q2's emitters over its diode's. IC2 solved from it by hand, with the op's resistances and
+    currents, is within 10% of the simulated IC2; taking n off by 2 moves the hand value by about a
+    quarter."""
+    emitters = GENERATOR.total_current(GENERATOR.hbt_devices("q2")).replace("[ic]", "[ie]")
+    probes = [f"let re2_ohm = -v(x1.e2) / {emitters}", "let reb2_ohm = -v(x1.eb2) / @q.x1.xqb2.qnpn13g2[ie]",
+              "let rb2_drop_v = v(x1.vb2) - v(x1.b2)", "print re2_ohm reb2_ohm rb2_drop_v"]
+    out = spice.run(bench_deck(netlists["tb_op_inner"], lna_cell(), probes=probes), tmp_path, "tb_op_inner")
+    found = figures(out, INNER_FIGURES + ("re2_ohm", "reb2_ohm", "rb2_drop_v"))
+    sizing = tomllib.loads((ROOT / "designs" / "lna.toml").read_text())
+    ratio = sizing["q2"]["nx"] * sizing["q2"].get("devices", 1) / sizing["qb2"]["nx"]
+    vt = 1.380649e-23 * (spice.corner("tt").temp + 273.15) / 1.602176634e-19
+    iref, ic2 = found["ib2_ma"] * 1e-3, found["ic2_ma"] * 1e-3
+
+    def hand(n):
+        low, high = 1e-5, 20e-3  # the left side rises with IC2 and the right side falls
+        for _ in range(60):
+            middle = (low + high) / 2
+            left = middle * found["re2_ohm"]
+            right = iref * found["reb2_ohm"] + vt * math.log(n * iref / middle) - found["rb2_drop_v"]
+            low, high = (middle, high) if left < right else (low, middle)
+        return low
+
+    print(f"IC2 {ic2 * 1e3:.3f} mA simulated, {hand(ratio) * 1e3:.3f} mA by hand; RE2 {found['re2_ohm']:.2f} ohm, "
+          f"REB2 {found['reb2_ohm']:.2f} ohm")
+    assert hand(ratio) == pytest.approx(ic2, rel=0.10)
+    assert abs(hand(2 * ratio) / ic2 - 1) > 0.15
+
+
 @pytest.mark.parametrize("name", list(FIGURES))
 def test_lna_netlist_prints_every_figure(netlists, tmp_path, name):
     found, _ = run_bench(netlists, name, lna_cell(), tmp_path)
@@ -444,3 +497,18 @@ def test_lna_nf_matches_sp_noise_at_290_kelvin(netlists, tmp_path):
     sp_nf = at_frequencies(table[:, 0], table[:, 1])
     assert np.all(bench_nf > 2)
     assert bench_nf == pytest.approx(sp_nf, abs=0.02)
+
+
+def test_gain_budget_s21_is_the_sp_bench_s21(netlists, tmp_path):
+    """The stage table's S21, from an AC run, against the sp bench's S21 at the same points."""
+    from study.lna import gain_budget
+
+    probes = [f"meas sp s21_at_{k} find s21_db at={f:g}" for k, f in enumerate(gain_budget.FREQUENCIES)]
+    found, out = run_bench(netlists, "tb_sp", lna_cell(), tmp_path / "sp", probes=probes)
+    bench = figures(out, [f"s21_at_{k}" for k in range(len(gain_budget.FREQUENCIES))])
+    ac = spice.run(gain_budget.deck(LNA_NETLIST.read_text(), "tt"), tmp_path / "ac", "gain")
+    rows = gain_budget.stages(spice.measures(ac))
+    for k in range(len(gain_budget.FREQUENCIES)):
+        assert rows["S21"][k] == pytest.approx(bench[f"s21_at_{k}"], abs=0.01)
+        stage_sum = sum(rows[label][k] for label, _, _ in gain_budget.STAGES)
+        assert stage_sum == pytest.approx(rows["S21"][k], abs=1e-9)

@@ -16,7 +16,8 @@ KIT_DEVICES = {"npn13G2", "rppd", "cap_cmim", "sg13_lv_nmos"}
 # sizing key: instance name in the netlist
 TOP = {"cin": "XCIN", "lin": "XLIN", "cg": "XCG", "q1": "XQ1", "re1": "XRE1", "lf": "XLF", "r1": "XR1",
        "cc2": "XCC2", "rr2": "XRR2", "qb2": "XQB2", "reb2": "XREB2", "rb2": "XRB2", "q2": "XQ2",
-       "re2": "XRE2", "r2": "XR2"}
+       "le2": "XLE2", "re2": "XRE2", "r2": "XR2"}
+OPTIONAL = {"cg", "le2"}  # drawn only when the sizing names them
 FOLLOWER = {"cc3": "XCC3", "lg": "XLG", "rsn": "XRSN", "csn": "XCSN", "rb3": "XRB3", "q3": "XQ3",
             "sink": "XMS", "rfg": "XRFG", "cfg": "XCFG", "sink_reference": "XMR", "rref": "XRREF",
             "cout": "XCOUT"}
@@ -58,10 +59,13 @@ def test_sheets_match_their_generator(tmp_path):
 def test_every_sizing_value_reaches_the_netlist(committed):
     design = tomllib.loads((ROOT / "designs/lna.toml").read_text())
     keys = {key for key in design if key not in ("buffer", "follower", "common_emitter")}
-    assert keys == set(TOP), keys ^ set(TOP)
+    assert set(TOP) - OPTIONAL <= keys <= set(TOP), keys ^ set(TOP)
     assert set(design["follower"]) == set(FOLLOWER)
     for key, instance in {**TOP, **FOLLOWER}.items():
         values = design.get(key, design["follower"].get(key))
+        if values is None:
+            assert key in OPTIONAL and not re.search(rf"^{instance}\s", committed, re.M), key
+            continue
         lines = [line for line in committed.splitlines() if re.match(rf"^{instance}[A-Z]?\s", line)]
         count = values.get("devices", values.get("segments", 1))
         assert len(lines) == count, (key, lines)

@@ -33,6 +33,7 @@ def load(name, path):
 
 
 GENERATOR = load("make_stability", BENCH_FOLDER / "make_stability.py")
+make_benches = load("make_benches", BENCH_FOLDER / "make_benches.py")
 RINGING = GENERATOR.RINGING
 SPEC_BENCHES = load("lna_bench_helpers", ROOT / "tests" / "test_lna_benches.py")
 ladder, s_from_abcd, bench_deck = SPEC_BENCHES.ladder, SPEC_BENCHES.s_from_abcd, SPEC_BENCHES.bench_deck
@@ -505,7 +506,7 @@ def test_lna_stability_figures(netlists, tmp_path):
 
 
 def test_lna_startup_figures_against_the_op_bench_and_q2_devices(netlists, tmp_path):
-    q2 = " + ".join(f"@q.x1.xq2{device}.qnpn13g2[ic]" for device in "abc")
+    q2 = " + ".join(f"@{device}[ic]" for device in make_benches.hbt_devices("q2"))
     found, out = run_startup(netlists, lna_cell(), tmp_path / "startup",
                              probes=[f"let q2_end = {q2}", "print q2_end"])
     print(f"\nLNA start-up at tt: {short(found)}")

@@ -6,7 +6,7 @@ import klayout.db as kdb
 
 from madfeed import kit
 from madfeed import partial_inductance as partial
-from madfeed.inductor_model import Spiral
+from madfeed.inductor_model import Spiral, feed_separation
 from madfeed.primitive import Primitive, area_um2, cuts, pcell, pin_on_wire, rect, shapes_of, um
 from madfeed.primitives.guard_ring import draw_ring
 
@@ -35,20 +35,37 @@ class InductorParams:
         return Spiral(self.w, self.s, self.d, self.turns)
 
 
-def route_inductance(routes: dict) -> float:
-    """The LA stub walked towards the spiral and the LB stub away from it, as one path, in H."""
-    z, thickness = None, None
+def route_inductance(routes: dict, plane: str | None = None) -> float:
+    """The LA route walked towards the spiral and the LB route away from it, as one path, in H.
+
+    ROUTES maps LA and LB to (start, end, width) in um of a straight TopMetal2 run; PLANE names a
+    ground metal below, whose return is taken as the route's image.
+    """
+    bottom, thickness = partial.metal_stack()["TopMetal2"]
+    z = bottom + thickness / 2
     bars = []
     for side in ("LA", "LB"):
         (x1, y1), (x2, y2), width = routes[side]
         if side == "LA":
             (x1, y1), (x2, y2) = (x2, y2), (x1, y1)
-        bottom, thickness = partial.metal_stack()["TopMetal2"]
-        z = bottom + thickness / 2
         if abs(y2 - y1) > 1e-6:
             bars.append(partial.Bar((x1 * 1e-6, y1 * 1e-6, z), (x2 * 1e-6, y2 * 1e-6, z), width * 1e-6,
                                     thickness))
-    return partial.path_inductance(bars) if bars else 0.0
+    if not bars:
+        return 0.0
+    height = None if plane is None else partial.plane_height("TopMetal2", plane)
+    return partial.path_inductance(bars, plane=None if height is None else z - height)
+
+
+def planned_route(spiral: Spiral, legs=(0.0, 0.0), plane: str | None = "Metal1") -> float:
+    """Series inductance (H) of the stubs with straight TopMetal2 legs of LEGS um drawn on down from
+    them, as a block routes a spiral, over a ground plane of PLANE."""
+    half = feed_separation(spiral) / 2
+    start = 0.0 if spiral.turns == 1 else -1.0  # where the TopMetal2 of a lead begins
+    foot = -1.0 - STUB
+    routes = {"LA": ((-half, start), (-half, foot - legs[0]), spiral.w),
+              "LB": ((half, start), (half, foot - legs[1]), spiral.w)}
+    return route_inductance(routes, plane)
 
 
 def inductor(params: InductorParams, layout: kdb.Layout) -> Primitive:

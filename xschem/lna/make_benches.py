@@ -1,4 +1,5 @@
 import sys
+import tomllib
 from pathlib import Path
 
 HERE = Path(__file__).resolve().parent
@@ -13,9 +14,23 @@ BOLTZMANN = 1.380649e-23  # J/K
 SP_SWEEP = "lin 111 1e9 12e9"  # 0.1 GHz steps, so 2, 6 and 10 GHz fall on points
 NOISE_SWEEP = "lin 81 2e9 10e9"
 
-# The HBT that carries the bias mirror's output, as ngspice names the model device inside the kit's
-# npn13G2. It stands in until lna.sch names that device; the tests build their stand-in from it.
-MIRROR_DEVICE = "q.x1.xbuf.xq3.qnpn13g2"
+SIZING = HERE.parent.parent / "designs" / "lna.toml"
+
+
+def hbt_devices(key: str, buffer: bool = False) -> tuple:
+    """The HBTs of one sizing entry, as ngspice names the model device inside each kit npn13G2;
+    the first keeps the bare name and the others take B, C and on."""
+    design = tomllib.loads(SIZING.read_text())
+    devices = (design[design["buffer"]] if buffer else design)[key].get("devices", 1)
+    names = [f"x{key}"] + [f"x{key}{chr(ord('a') + k)}" for k in range(1, devices)]
+    return tuple(f"q.x1.{'xbuf.' if buffer else ''}{name}.qnpn13g2" for name in names)
+
+
+def total_current(devices) -> str:
+    return "(" + " + ".join(f"@{device}[ic]" for device in devices) + ")"
+
+
+MIRROR_DEVICES = hbt_devices("q3", buffer=True)  # the follower's HBTs carry the mirror's output
 
 
 def bench(title):
@@ -41,7 +56,7 @@ def op_bench():
     sheet.code("NGSPICE", control([
         "op",
         "let idd_ma = -i(vdd) * 1e3",
-        f"let i_mirror_ua = @{MIRROR_DEVICE}[ic] * 1e6",
+        f"let i_mirror_ua = {total_current(hbt_devices('q3', buffer=True))} * 1e6",
         "print idd_ma",
         "print i_mirror_ua",
     ]), 0, 300)
@@ -62,13 +77,14 @@ def inner_bench():
 INNER = (
     ("ic1_ma", "@q.x1.xq1.qnpn13g2[ic] * 1e3"),
     ("vce1_v", "v(x1.c1) - v(x1.e1)"),
-    ("ic2_ma", "(@q.x1.xq2a.qnpn13g2[ic] + @q.x1.xq2b.qnpn13g2[ic] + @q.x1.xq2c.qnpn13g2[ic]) * 1e3"),
+    ("ic2_ma", total_current(hbt_devices("q2")) + " * 1e3"),
     ("vce2_v", "v(x1.c2) - v(x1.e2)"),
     ("ib2_ma", "@q.x1.xqb2.qnpn13g2[ic] * 1e3"),
-    ("ic3_ma", "@q.x1.xbuf.xq3.qnpn13g2[ic] * 1e3"),
+    ("ic3_ma", total_current(MIRROR_DEVICES) + " * 1e3"),
     ("vce3_v", "v(vdd) - v(x1.xbuf.e3)"),
     ("sink_headroom_v", "v(x1.xbuf.e3)"),
     ("sink_gate_v", "v(x1.xbuf.g3)"),
+    ("iref_ma", "@n.x1.xbuf.xmr.nsg13_lv_nmos[ids] * 1e3"),  # the sink mirror's reference branch
 )
 
 

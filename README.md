@@ -21,9 +21,11 @@ The layout checks are ours and run on every built cell beside signoff.
 | `make turns-check` | `madfeed.checks.turns` | spiral turns and diameter against the netlist |
 | `make ring-check` | `madfeed.checks.ring` | substrate rings around HBTs, mirrors and spirals |
 
-`make study` writes the figures of the equation study into `build/study/`. `make datasheet` writes the
-generated tables of the primitive datasheet (`doc/primitives_*.rst`) from `build/` and the last
-signoff run of `signoff/primitives.toml`.
+`make study` writes the figures of the equation study, the inductor model fit and the LNA budgets
+(area, gain, noise and the IIP3 model) into `build/study/`. `make trade` runs the sizing levers of the
+LNA through the benches at three corners (about 5 minutes a variant) and writes the NF against IIP3
+plot and its table into `build/study/lna/trade/`. `make datasheet` writes the generated tables of
+the Primitive datasheet from `build/` and the last signoff run of `signoff/primitives.toml`.
 
 `.ci/run` installs the Debian tools it needs and calls `make test`. It passes with an empty HOME,
 because the Makefile points HOME and KLAYOUT_HOME into `build/home`.
@@ -66,10 +68,10 @@ item that signoff itself cannot judge, and the row names the project check that 
 | `benches/lna/` | post scripts of the LNA benches (the two-tone FFT and the ringing after a kick) |
 | `xschem/` | the schematic writer (`sheet.py`), the project's spiral symbol and `xschemrc`; `xschem/lna/` holds the LNA's generated sheets, its symbols and its testbenches with their generators |
 | `models/` | the generated inductor model library |
-| `study/` | the equation study of the input stage (`study/equations/`), the fit of the inductor model and its skin check (`study/inductor/`) |
+| `study/` | the equation study of the input stage (`study/equations/`), the fit of the inductor model and its skin check (`study/inductor/`), and the LNA's budgets, IIP3 model and sizing trade with its variants (`study/lna/`) |
 | `signoff/` | configurations, locked limits, `pending` |
 | `scripts/` | the tool check, the signoff driver of `make test` and the datasheet generator |
-| `doc/` | the primitive datasheet with its generated tables, and the design review table |
+| `doc/` | the Primitive datasheet with its generated tables, the LNA sizing note, the LNA datasheet draft and the design review table |
 | `tests/` | pytest cases, their inputs (`tests/cases/`) and the planted faults (`tests/faults/`) |
 
-The primitives and their parameters are described in `doc/primitives.rst`.
+The primitives and their parameters are described in the Primitive datasheet.
