@@ -33,6 +33,14 @@ class Primitive:
         return self.subckt.split("\n", 1)[0].split()[2:]
 
 
+class DrawingError(ValueError):
+    """A size that its parameter check accepted but the drawing could not place."""
+
+    def __init__(self, message: str, parameter: str | None = None):
+        super().__init__(message)
+        self.parameter = parameter
+
+
 # PARAMETER CHECKS
 
 def on_grid(value: float, step: float = GRID) -> bool:
@@ -96,7 +104,7 @@ def track_near(layer: str, centre: float, low: float, high: float, half: float) 
         t = round(offset + (k0 + dk) * pitch, 6)
         if low + half - 1e-9 <= t <= high - half + 1e-9:
             return t
-    raise ValueError(f"no {layer} track fits between {low} and {high} um")
+    raise DrawingError(f"no {layer} track fits between {low} and {high} um")
 
 
 # DRAWING
@@ -117,7 +125,7 @@ def array_in(x1, y1, x2, y2, size, space, margin_x, margin_y=None):
         room = high - low - 2 * margin
         n = int(math.floor((room + space) / (size + space) + 1e-9))
         if n < 1:
-            raise ValueError(f"no room for a {size} um cut in {high - low:.3f} um")
+            raise DrawingError(f"no room for a {size} um cut in {high - low:.3f} um")
         used = n * size + (n - 1) * space
         start = snap(low + margin + (room - used) / 2 + size / 2)
         while start - size / 2 < low + margin - 1e-9:
