@@ -4,8 +4,20 @@ VENV := $(ROOT)/.venv
 PY := $(VENV)/bin/python
 JOBS ?= $(shell nproc)
 
-export PDK := ihp-sg13g2
-export KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+# KIT
+# Only a PDK given on the command line is held against the kit. The machine's environment may name
+# another kit for other tools, so an environment value is reported and replaced.
+KIT := ihp-sg13g2
+ifeq ($(origin PDK),command line)
+ifneq ($(PDK),$(KIT))
+$(error PDK = $(PDK) is not supported; madfeed draws only for $(KIT) (leave PDK out or give PDK=$(KIT)))
+endif
+else ifneq ($(filter-out $(KIT),$(PDK)),)
+$(info make: the environment's PDK = $(PDK) is not used; madfeed builds for $(KIT))
+endif
+override PDK := $(KIT)
+export PDK
+export KLAYOUT_PATH := $(PDK_ROOT)/$(PDK)/libs.tech/klayout
 export KLAYOUT_HOME := $(ROOT)/build/home/klayout
 export HOME := $(ROOT)/build/home
 export OMP_NUM_THREADS := 1
@@ -13,7 +25,7 @@ export OMP_NUM_THREADS := 1
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SOURCES := $(wildcard madfeed/*.py madfeed/*/*.py)
 
-.PHONY: all setup tools build lna test rules turns-check ring-check signoff pending study trade datasheet clean
+.PHONY: all setup tools build lna test rules turns-check ring-check signoff pending study trade datasheet param-tables digest clean
 
 all: build
 
@@ -29,6 +41,16 @@ $(VENV)/.done: requirements.txt
 	$(VENV)/bin/pip install -q -r requirements.txt
 	touch $@
 
+# A path file lets the project's Python import madfeed from any folder. A virtualenv linked in from
+# another checkout keeps that checkout's path file, so it is left alone here.
+$(VENV)/.path: $(VENV)/.done
+	@if [ -L $(VENV) ]; then \
+	  echo "setup: $(VENV) is a link to $$(readlink -f $(VENV)); madfeed.pth is not written, so import madfeed from $(ROOT)"; \
+	else \
+	  $(PY) -c 'import site, sys; open(site.getsitepackages()[0] + "/madfeed.pth", "w").write(sys.argv[1] + "\n")' $(ROOT) && \
+	  touch $@; \
+	fi
+
 # klayout-pex needs Python 3.12, so it lives in a virtualenv of its own
 KPEX_VENV := $(ROOT)/.venv-kpex
 KPEX_PYTHON ?= $(firstword $(wildcard $(PYENV_ROOT)/versions/3.12*/bin/python3.12) $(shell command -v python3.12))
@@ -39,7 +61,7 @@ $(KPEX_VENV)/.done: requirements-kpex.txt
 	$(KPEX_VENV)/bin/pip install -q -r requirements-kpex.txt
 	touch $@
 
-setup: tools $(VENV)/.done $(KPEX_VENV)/.done
+setup: tools $(VENV)/.done $(VENV)/.path $(KPEX_VENV)/.done
 	@mkdir -p $(HOME) $(KLAYOUT_HOME)
 
 # BUILD
@@ -135,5 +157,51 @@ datasheet: build
 	$(PY) scripts/datasheet.py spirals doc/primitives_spirals.rst
 	$(PY) scripts/datasheet.py passives signoff/primitives.toml doc/primitives_passives.rst
 
+# PARAMETER TABLES
+param-tables:
+	$(PY) scripts/param_tables.py doc/primitives_params.rst
+
+# GEOMETRY DIGEST
+# tests/test_digest.py holds the build to these views, so a change of geometry shows in review
+digest: build/cells/primitives.areas.csv
+	$(PY) -m madfeed.digest --sizing designs/primitives.toml --gds build/gds --out tests/cases/digest
+
 clean:
 	rm -rf build
+
+# RANGE SWEEP
+# The range corners of every primitive, signed off whole by signoff/sweep.toml with the other
+# configurations. A random draw is a score for review, not a gate, and CI never runs it:
+# make random SEED=1 COUNT=20 draws, builds and runs each of the draw's configurations.
+SWEEP := build/sweep
+RANDOM := build/random
+SEED ?= 1
+COUNT ?= 20
+
+.PHONY: sweep random
+
+$(SWEEP)/cells/sweep.areas.csv: tests/cases/sweep/sweep.toml $(SOURCES) | setup
+	klayout -zz -r madfeed/build.py -rd sizing=tests/cases/sweep/sweep.toml -rd out=$(SWEEP)
+
+$(SWEEP)/extracted/.done: $(SWEEP)/cells/sweep.areas.csv models/inductor.lib
+	$(PY) -m madfeed.extract --all --build $(SWEEP)
+	touch $@
+
+sweep: $(SWEEP)/extracted/.done
+
+build: sweep
+
+# signoff's lvs takes no guard ring, so the draw's rings go through the kit's deck alone
+random: setup
+	$(PY) scripts/random_sizing.py --seed $(SEED) --count $(COUNT) --out $(RANDOM)
+	klayout -zz -r madfeed/build.py -rd sizing=$(RANDOM)/sizing.toml -rd out=$(RANDOM)
+	$(PY) -m madfeed.extract --all --build $(RANDOM)
+	@status=0; \
+	$(PY) scripts/random_sizing.py --pins $(RANDOM) || status=1; \
+	for gds in $(RANDOM)/gds/rnd_guard_ring_*.gds; do \
+	  $(PY) -m madfeed.checks.drc $$gds $(RANDOM)/drc/$$(basename $$gds .gds) || status=1; \
+	done; \
+	for config in $(RANDOM)/random_*.toml; do \
+	  signoff run -j $(JOBS) $$config --only drc,lvs,pex || status=1; \
+	done; \
+	exit $$status

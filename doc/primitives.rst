@@ -74,6 +74,11 @@ bar is taken round the left end on Metal3 and Metal4 to the reference drain. Dum
 and drains are tied to ``VSS``. Sources and drains go down on Metal2 to Metal3 buses. A contacted
 ring ties the body and is joined to the ``VSS`` bus.
 
+Under 0.3 um the PCell widens Activ at the contacts only, so its gates end short of the bar, and the
+cell draws each gate up to it (Gat.b fired there before). A source or drain strip over such a short
+Activ is lengthened down to the least Metal1 area of M1.d. The bar of a dummy with one finger of
+0.13 um is widened to hold a contact.
+
 .. list-table::
    :header-rows: 1
 
@@ -122,7 +127,10 @@ Guard ring (``guard_ring``)
 
 A closed ring of Activ, pSD, Cont and Metal1 around an inner box of ``width`` by ``height``, of ring
 width ``ring`` (0.3 to 10 um) with ``rows`` contact rows. The same drawing function is the ring of the
-HBT arrays and mirrors.
+HBT arrays and mirrors. Past four rows the contacts along each side stand 0.2 um apart (Cnt.b1), and
+across the ring they keep 0.18 um, so ``ring`` needs the same width for any number of rows. A top or
+bottom side too short for a contact clear of the corners is tied through the corners, and the pSD
+hole of a ring around a box too small for the least enclosed area of pSD.l is left filled.
 
 .. list-table::
    :header-rows: 1
@@ -147,8 +155,11 @@ Resistor string (``resistor_string``)
 to body, and are joined on Metal1 in series or in parallel. In series the joins alternate between the
 top and bottom heads, or run along the bottom when the segments are folded (odd ``b``, both heads at
 the bottom). In parallel the bottom heads share a Metal1 bus for ``A`` and the top heads one for
-``B``. Folded segments in parallel take ``B`` down on Metal2 past the ``A`` bus to a Metal2 bus. The
-body is tied to ``VSS`` by a ptap1 strip at the left, or by a guard ring when ``guard = true``.
+``B``. Folded segments in parallel take ``B`` down on Metal2 past the ``A`` bus to a Metal2 bus, which
+is lengthened to reach a Metal2 track where one narrow segment leaves none over it. The body is tied
+to ``VSS`` by a ptap1 strip at the left, or by a guard ring when ``guard = true``. A lead from a
+contact head is at most 10 um wide. A lead as wide as a 50 um head, taken past the bends below it,
+would need slits (Slt.c.M1), and the 0.3 um gaps beside it would break the wide-metal spacing of M1.f.
 
 The sizing file names the resistor in its ``kind`` (``rppd`` or ``rsil``). A bent segment is given its
 PCell's ``l``, which is also the ``l`` of its netlist line. The kit's model adds the bends itself
@@ -238,7 +249,9 @@ sheet on a TopMetal1 track (every 3.28 um in x from 1.64 um).
      - units in y
    * - ``columns``
      - 1 to 16
-     - units in x
+     - units in x. The MIM of one array, rows times columns times w times l, is at most 174800 um2,
+       since MIM.gR allows a chip no more (16 by 16 units of 26.1 by 26.15 um, or 2 by 15 units of
+       75 by 75 um).
 
 .. list-table::
    :header-rows: 1
@@ -277,17 +290,21 @@ Without a ring, a small contacted tie at the lower left holds the ``VSS`` pin.
      - range
      - meaning
    * - ``w``
-     - 2 to 30 um
-     - turn width, on a 10 nm grid
+     - 2 to 29.99 um
+     - turn width, on a 10 nm grid. A 30 um track needs TopMetal2 slits (Slt.c.TM2), and the kit's
+       LVS deck would read the slit track as a narrower w.
    * - ``s``
      - 2.1 to 20 um
      - space between turns
    * - ``d``
-     - the PCell's least inner diameter for w, s and turns, up to 400 um
-     - inner diameter across the flats, on a 10 nm grid
+     - the PCell's least inner diameter for w, s and turns, up to the d whose keep-out is 400 um
+       across (315.76 um at the defaults)
+     - inner diameter across the flats, on a 10 nm grid. The PCell covers its keep-out with no-fill
+       layers, and GFil.i allows no-fill 400 um across at most. The keep-out is
+       d + 2 turns (w + s + 0.01 um) - 2 s + 60 um across.
    * - ``turns``
-     - 1 to 8
-     - turns
+     - 1 to 8, fewer where the keep-out at the least d passes 400 um
+     - turns (at s = 2.1 um three at most of 16 um, two of 26 um)
    * - ``ring``
      - true, false
      - grounded ring with one cut
@@ -435,6 +452,19 @@ Spiral figures come from ``benches/primitives/inductor_ac.sp`` (LB and the subst
 Q from the one-port impedance). The model has no process corners, and the three corners read the
 same. The 2 by 2 TopVia2 arrays of ``ind_0n5`` carry 1.1 ohm of its 2.6 ohm at DC.
 
+Parameter classes
+-----------------
+
+Each primitive function takes its parameter class and a ``klayout.db.Layout`` and returns a
+``Primitive`` (cell, subcircuit, pins, area). The class refuses a value outside its range or off the
+5 nm grid on construction, and the function refuses a cell name that is no plain identifier or that a
+kit device already has. A size that passes its class but cannot be drawn raises ``DrawingError``,
+which names the cell, the primitive and the parameter where the drawing knows it (otherwise every
+parameter). Whole numbers and lengths may be Python or numpy numbers, and a bool is never taken for a
+number.
+
+.. include:: primitives_params.rst
+
 Library sizes
 -------------
 
@@ -484,3 +514,67 @@ C = 1.5 fF/um2 w l + 0.04 fF/um 2 (w + l). The test allows 1% on resistance and 
 
 The extracted arrays read higher than the schematic by the wiring capacitance between the plates
 that Magic extracts (5.1 fF in mim_1p).
+
+Range sweep
+-----------
+
+Every size that a parameter class accepts must draw a cell that is clean alone on the kit's deck,
+matches its own netlist with device sizes, and has its pins on their tracks.
+``tests/cases/sweep/sweep.toml`` holds the range corners that show it. Each parameter stands at its
+least and greatest value with the others at their defaults, and then come the corners where
+parameters interact. These are the inductor's w with turns and d, the keep-out at 400 um, the
+mirror's narrow fingers with ``ng`` and ``dummies``, the rppd bends with ``ps``, and MIM rows and
+columns at the largest unit. ``make sweep`` builds the sweep into ``build/sweep``, and
+``signoff/sweep.toml`` signs off every cell in it but the guard rings with DRC and LVS with device
+sizes. Density stays off, since no lone cell is a finished tile. A ring holds no device, which
+signoff's LVS refuses, so ``tests/test_sweep.py`` runs the sweep's rings through the kit's DRC deck
+in one layout. The same test holds every pin of the sweep on its track.
+
+Where the kit cannot draw a size clean, the parameter class refuses it with the parameter, the value
+and the allowed range, and the range tables above say why. ``tests/cases/sweep/refused.toml`` holds
+a set just past each such limit, and the test asks that each is refused with its parameter named.
+The set at the limit is drawn in the sweep. The narrowed ranges are these:
+
+- inductor ``w`` up to 29.99 um (Slt.c.TM2)
+- inductor ``d`` and ``turns`` within a keep-out of 400 um (GFil.i)
+- inductor ``s`` on the 0.01 um grid for one and two turns (off grid)
+- MIM array of at most 174800 um2 of MIM (MIM.gR)
+
+The kit's deck as signoff runs it checks all cells of a run as one layout, so MIM.gR sums the MIM of
+every array in the sweep. The sweep's arrays hold 174760 um2 together, which is why its 16 columns
+of 75 um units are 67.7 um long. The array that takes the whole budget (16 by 16 units of 26.1 by
+26.15 um) is drawn by the test alone.
+
+The configuration's benches simulate seven range corners of the resistor strings and MIM arrays
+(``benches/sweep/passives.sp``) and hold them to the hand calculation above with the spread of the
+library's rows. Three rows hold the spirals at the edge of the no-fill size to 403.1 um across, the
+keep-out and the tie or ring beside it.
+
+A run of ``signoff run -j 3 signoff/sweep.toml`` on this sweep (84 cells and 6 rings) ends in
+SIGNOFF OPEN. DRC, LVS and extraction pass on all 84 cells, and the kit's deck finds the 6 rings
+clean. One row stands in ``signoff/pending``: ``mim_small_c``, where the plates between 256 units of
+2.4 um add 79 fF to the 2.31 pF of the devices, and the array reads 2.610 pF at slow_hot against at
+most 2.587 pF. The hand calculation counts the devices alone, and the row keeps that bound.
+
+An earlier run failed extraction of ``sw_ind_turns1`` (one turn, d = 60 um). The turns measure took
+the spiral's centre from its TopMetal2 box, which the feeds pull below the flat of a one-turn spiral
+under about 72 um, so it read w and d on a diagonal (7.08 and 54.85 um). It now takes the centre from
+the IND marker (``tests/test_turns_check.py::test_one_turn_spiral_is_measured_on_its_flat``).
+
+Random draw
+~~~~~~~~~~~
+
+``make random SEED=1 COUNT=20`` writes a sizing file of COUNT sets of each primitive drawn from its
+accepted ranges (``scripts/random_sizing.py``, lengths even in their logarithm), builds it into
+``build/random``, checks its pins and runs its configurations through signoff with
+``--only drc,lvs,pex``, since a draw has no bench. The MIM arrays are shared over as many
+configurations as keep each within one chip's MIM. The guard rings go through the kit's DRC deck.
+The draw is a score for review, and CI does not run it. Each failing set goes into the sweep with
+its fix or its refusal.
+
+The first draw of seed 1 (140 sets) built every set, put every pin on its track and passed LVS on
+all 103 cells with devices. DRC found two spirals off the 5 nm grid, at s = 7.425 um with one turn
+and s = 10.665 um with two, and the 20 rings were clean. The inductor class now refuses such an s,
+and both sets are in the sweep on the 0.01 um grid. Seed 1 draws other sets since then, as the
+refused ones are drawn again. That draw passed DRC, LVS and extraction on all 120 cells with
+devices in its three runs, the kit's deck found its 20 rings clean, and every pin was on its track.

@@ -1,4 +1,6 @@
 import json
+import os
+import shutil
 import sys
 import tomllib
 from functools import partial
@@ -11,7 +13,7 @@ if str(ROOT) not in sys.path:
 import klayout.db as kdb  # noqa: E402
 
 from madfeed import kit  # noqa: E402
-from madfeed.primitive import pin_file_record  # noqa: E402
+from madfeed.primitive import check_name, new_layout, pin_file_record  # noqa: E402
 from madfeed.primitives.guard_ring import GuardRingParams, guard_ring  # noqa: E402
 from madfeed.primitives.hbt_array import HbtArrayParams, hbt_array  # noqa: E402
 from madfeed.primitives.inductor import InductorParams, inductor  # noqa: E402
@@ -33,6 +35,10 @@ KINDS = {
 
 class SizingError(RuntimeError):
     pass
+
+
+class PartialWrite(OSError):
+    """A failed rename after which the old files could not all be put back."""
 
 
 def line_of(text: str, name: str) -> int:
@@ -59,8 +65,10 @@ def read_sizing(path: Path) -> list:
     for entry in entries:
         name = entry.get("name")
         where = f"{path}:{line_of(text, name) if isinstance(name, str) else 0}"
-        if not isinstance(name, str) or not name.isidentifier():
-            raise SizingError(f"{where}: cell name {name!r} is not a plain identifier")
+        try:
+            check_name(name)
+        except ValueError as err:
+            raise SizingError(f"{where}: {err}") from None
         if name in seen:
             raise SizingError(f"{where}: cell {name} is listed twice")
         seen.add(name)
@@ -80,6 +88,16 @@ def read_sizing(path: Path) -> list:
     return cells
 
 
+def sizing_kind(params) -> str:
+    """The kind a sizing file would give for PARAMS."""
+    if isinstance(params, ResistorStringParams):
+        return params.kind
+    for kind, (params_class, _) in KINDS.items():
+        if type(params) is params_class:
+            return kind
+    raise ValueError(f"{type(params).__name__} is not the parameter class of a primitive")
+
+
 def ringed(kind, params) -> bool:
     """Whether the cell asks for a ring beyond the one every HBT array and mirror has."""
     if kind == "hbt_array":
@@ -89,25 +107,119 @@ def ringed(kind, params) -> bool:
     return False
 
 
-def build_cell(kind, params, out: Path) -> dict:
-    layout = kdb.Layout()
-    layout.dbu = 0.001
-    layout.technology_name = kit.TECHNOLOGY
+def draw_cell(kind, params) -> tuple:
+    """(layout, primitive); the layout is returned too, since a cell dies with its layout."""
+    layout = new_layout()
     _, function = KINDS[kind]
-    primitive = function(params, layout)
-    top = primitive.cell
+    return layout, function(params, layout)
 
-    options = kdb.SaveLayoutOptions()
-    options.format = "GDS2"
-    options.select_cell(top.cell_index())
-    (out / "gds").mkdir(parents=True, exist_ok=True)
-    (out / "cells").mkdir(parents=True, exist_ok=True)
-    layout.write(str(out / "gds" / f"{params.name}.gds"), options)
 
-    (out / "cells" / f"{params.name}.spice").write_text(primitive.subckt)
-    record = pin_file_record(primitive, params.name, kind, ringed(kind, params))
-    (out / "cells" / f"{params.name}.pins.json").write_text(json.dumps(record, indent=1) + "\n")
+# WRITING
+# Every file goes to a temporary name in its own folder first and is renamed once all are
+# written, so a failed build leaves the cells of the last good one in place.
+
+def stage(primitive, params, out: Path) -> tuple:
+    """The cell's files under temporary names, with their pin record; returns (renames, record)."""
+    kind = sizing_kind(params)
+    name = params.name
+    check_name(name)
+    if primitive.cell.name != name:
+        raise ValueError(f"cell name {name!r} of the parameters is not that of the drawn cell "
+                         f"{primitive.cell.name!r}")
+    record = pin_file_record(primitive, name, kind, ringed(kind, params))
+    renames = []
+    try:
+        for folder in ("gds", "cells"):
+            (out / folder).mkdir(parents=True, exist_ok=True)
+        final = out / "gds" / f"{name}.gds"
+        temporary = hidden(final)
+        renames.append((temporary, final))
+        options = kdb.SaveLayoutOptions()
+        options.format = "GDS2"
+        options.select_cell(primitive.cell.cell_index())
+        primitive.cell.layout().write(str(temporary), options)
+        texts = {f"{name}.spice": primitive.subckt,
+                 f"{name}.pins.json": json.dumps(record, indent=1) + "\n"}
+        for file_name, text in texts.items():
+            final = out / "cells" / file_name
+            renames.append((hidden(final), final))
+            hidden(final).write_text(text)
+    except BaseException:
+        discard(renames)
+        raise
+    return renames, record
+
+
+def hidden(path: Path) -> Path:
+    if path.is_dir():
+        raise OSError(f"{path} is a folder")
+    return path.with_name(f".{path.name}.{os.getpid()}.part")
+
+
+def discard(renames):
+    for temporary, _ in renames:
+        temporary.unlink(missing_ok=True)
+
+
+def commit(renames):
+    """Rename every staged file into place, or put back the files renamed so far and raise."""
+    moved = []  # (final, its old file or None)
+    try:
+        for temporary, final in renames:
+            # the old file is copied rather than moved, so a reader never finds the name missing
+            old = None
+            if final.exists():
+                old = final.with_name(f".{final.name}.{os.getpid()}.old")
+                try:
+                    shutil.copyfile(final, old)
+                except OSError:
+                    old.unlink(missing_ok=True)
+                    raise
+            moved.append((final, old))
+            os.replace(temporary, final)
+    except OSError as err:
+        try:
+            restore(moved)
+        except OSError as second:
+            raise PartialWrite(f"{err}; putting the old files back failed too: {second}") from err
+        raise
+    for _, old in moved:
+        if old is not None:
+            old.unlink(missing_ok=True)
+
+
+def restore(moved):
+    for final, old in reversed(moved):
+        if old is None:
+            final.unlink(missing_ok=True)
+        else:
+            os.replace(old, final)
+
+
+def write_cell(primitive, params, out) -> dict:
+    """Write OUT/gds/NAME.gds, OUT/cells/NAME.spice and OUT/cells/NAME.pins.json; returns the pin record."""
+    renames, record = stage(primitive, params, Path(out))
+    try:
+        commit(renames)
+    except OSError:
+        discard(renames)
+        raise
     return record
+
+
+def build_cell(kind, params, out: Path) -> dict:
+    _, primitive = draw_cell(kind, params)
+    return write_cell(primitive, params, out)
+
+
+def area_row(name, kind, record) -> str:
+    x1, y1, x2, y2 = record["bbox"]
+    return f"{name},{kind},{x2 - x1:.3f},{y2 - y1:.3f},{record['area_um2']:.2f}"
+
+
+def fail(message):
+    print(f"build: {message}", file=sys.stderr)
+    sys.exit(2)
 
 
 def main(sizing: str, out: str):
@@ -117,16 +229,45 @@ def main(sizing: str, out: str):
         kit.kit_dir()
         cells = read_sizing(sizing_path)
     except (SizingError, kit.KitError) as err:
-        print(f"build: {err}", file=sys.stderr)
-        sys.exit(2)
-    rows = ["cell,kind,width_um,height_um,area_um2"]
+        fail(err)
+    text = sizing_path.read_text()
+
+    # DRAW EVERY CELL BEFORE ANY FILE IS WRITTEN
+    drawn = []
     for kind, params in cells:
-        record = build_cell(kind, params, out_path)
-        x1, y1, x2, y2 = record["bbox"]
-        rows.append(f"{params.name},{kind},{x2 - x1:.3f},{y2 - y1:.3f},{record['area_um2']:.2f}")
-        print(f"built {params.name}: {record['area_um2']:.1f} um2")
-    (out_path / "cells").mkdir(parents=True, exist_ok=True)
-    (out_path / "cells" / f"{sizing_path.stem}.areas.csv").write_text("\n".join(rows) + "\n")
+        where = f"{sizing_path}:{line_of(text, params.name)}"
+        try:
+            drawn.append((kind, params, draw_cell(kind, params)))
+        except (ValueError, RuntimeError) as err:
+            named = err if getattr(err, "cell", None) else f"cell {params.name} ({kind}): {err}"
+            fail(f"{where}: {named}; no file was written")
+
+    # WRITE ALL, THEN RENAME ALL
+    renames = []
+    rows = ["cell,kind,width_um,height_um,area_um2"]
+    table = out_path / "cells" / f"{sizing_path.stem}.areas.csv"
+    try:
+        for kind, params, (_, primitive) in drawn:
+            staged, record = stage(primitive, params, out_path)
+            renames += staged
+            rows.append(area_row(params.name, kind, record))
+        renames.append((hidden(table), table))
+        hidden(table).write_text("\n".join(rows) + "\n")
+    except (OSError, RuntimeError) as err:
+        discard(renames)
+        fail(f"{sizing_path}: cannot write the cells to {out_path}: {err}")
+    try:
+        commit(renames)
+    except PartialWrite as err:
+        # some cells are new and some old now, so the old table goes rather than disagree with them
+        discard(renames)
+        table.unlink(missing_ok=True)
+        fail(f"{sizing_path}: cannot rename the cells into {out_path}: {err}; {table} removed")
+    except OSError as err:
+        discard(renames)
+        fail(f"{sizing_path}: cannot rename the cells into {out_path}: {err}; the last build is kept")
+    for kind, params, (_, primitive) in drawn:
+        print(f"built {params.name}: {primitive.area_um2:.1f} um2")
 
 
 if __name__ == "__main__":

@@ -1,6 +1,8 @@
 import json
 import os
 import re
+import sys
+import tempfile
 import xml.etree.ElementTree as ET
 from functools import lru_cache
 from pathlib import Path
@@ -10,9 +12,12 @@ import klayout.db as kdb
 KIT = "ihp-sg13g2"
 TECHNOLOGY = "sg13g2"
 GRID = 0.005  # manufacturing grid, um
+DBU = 0.001  # database unit, um
 
 METALS = ("Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1", "TopMetal2")
 VIAS = ("Via1", "Via2", "Via3", "Via4", "TopVia1", "TopVia2")  # VIAS[i] joins METALS[i] to METALS[i + 1]
+
+PCELL_LIBRARY = "SG13_dev"
 
 RULE_FILE = "libs.tech/klayout/tech/drc/rule_decks/sg13g2_tech_default.json"
 LAYER_FILE = "libs.tech/klayout/tech/sg13g2.lyp"
@@ -58,6 +63,53 @@ def ngspice_models() -> Path:
 
 def spiceinit() -> Path:
     return kit_file("libs.tech/ngspice/.spiceinit")
+
+
+# PCELL LIBRARY
+
+def pcell_library() -> kdb.Library:
+    """The kit's SG13_dev library, registered from the kit's own package where KLayout has not."""
+    library = kdb.Library.library_by_name(PCELL_LIBRARY)
+    if library is None:
+        load_pcell_library()
+        library = kdb.Library.library_by_name(PCELL_LIBRARY)
+    if library is None:
+        raise KitError(f"the kit's package sg13g2_pycell_lib registered no {PCELL_LIBRARY} library")
+    return library
+
+
+def load_pcell_library():
+    """Import the kit's PCell package as KLayout's autorun macro does under klayout -zz."""
+    base = klayout_path() / "python"
+    folders = [base, base / "pycell4klayout-api/source/python"]
+    for folder in folders:
+        if not folder.is_dir():
+            raise KitError(f"kit folder {folder} is missing")
+        if str(folder) not in sys.path:
+            sys.path.append(str(folder))
+    if not kdb.Technology.has_technology(TECHNOLOGY):
+        technology = kdb.Technology()
+        technology.load(str(kit_file("libs.tech/klayout/tech/sg13g2.lyt")))
+        kdb.Technology.register_technology(technology)
+
+    # The package keeps the KLayout branch of its PCell code only where a variable KLAYOUT is set or
+    # a parent process is named klayout, and writes the preprocessed code under fixed names in the
+    # temp folder. Both are set for the import alone, so parallel runs do not share those files.
+    saved_define = os.environ.get("KLAYOUT")
+    saved_temp = tempfile.tempdir
+    with tempfile.TemporaryDirectory(prefix="sg13g2-pcells-") as scratch:
+        os.environ["KLAYOUT"] = "1"
+        tempfile.tempdir = scratch
+        try:
+            import sg13g2_pycell_lib  # noqa: F401
+        except (Exception, SystemExit) as err:
+            raise KitError(f"cannot load the kit's PCells from {base}: {err!r}") from None
+        finally:
+            tempfile.tempdir = saved_temp
+            if saved_define is None:
+                os.environ.pop("KLAYOUT", None)
+            else:
+                os.environ["KLAYOUT"] = saved_define
 
 
 # METAL STACK

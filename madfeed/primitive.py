@@ -1,7 +1,11 @@
 from __future__ import annotations
 
+import dataclasses
+import functools
 import json
 import math
+import numbers
+import re
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -12,6 +16,8 @@ from madfeed.kit import GRID, rule
 
 PIN_FILE_KEYS = ("cell", "kind", "pins", "ports", "area_um2", "bbox", "ringed")
 SPIRALS_KEY = "spirals"  # optional, a block's count of kit spirals
+NAME = re.compile(r"[A-Za-z_][A-Za-z0-9_]*")
+DEVICES = ("npn13G2", "sg13_lv_nmos", "rppd", "rsil", "cap_cmim", "inductor")  # what our subcircuits call
 
 
 @dataclass(frozen=True)
@@ -27,6 +33,8 @@ class Primitive:
     subckt: str  # .subckt NAME ports ... .ends, kit devices only
     pins: list = field(default_factory=list)
     area_um2: float = 0.0
+    # KLayout destroys a cell with its layout, so the primitive holds the layout it was drawn in
+    layout: kdb.Layout | None = field(default=None, repr=False, compare=False)
 
     @property
     def ports(self):
@@ -39,6 +47,8 @@ class DrawingError(ValueError):
     def __init__(self, message: str, parameter: str | None = None):
         super().__init__(message)
         self.parameter = parameter
+        self.cell = None  # set where the entry of a primitive names it
+        self.kind = None
 
 
 # PARAMETER CHECKS
@@ -47,10 +57,26 @@ def on_grid(value: float, step: float = GRID) -> bool:
     return abs(value / step - round(value / step)) < 1e-6
 
 
+def is_number(value) -> bool:
+    """A real number, numpy scalars included, and never a bool."""
+    return isinstance(value, numbers.Real) and not isinstance(value, bool) and math.isfinite(value)
+
+
+def real(value) -> float:
+    """A number as a Python float; a numpy float32 is read at its shortest decimal, as it was written."""
+    if type(value) in (int, float):
+        return value
+    try:
+        return float(str(value))
+    except ValueError:
+        return float(value)
+
+
 def check_length(name: str, value, low: float, high: float):
     """A length in um, refused off the 5 nm grid or outside [low, high]."""
-    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+    if not is_number(value):
         raise ValueError(f"{name} = {value!r} is not a number of um (allowed {low} to {high} um)")
+    value = real(value)
     if not low - 1e-9 <= value <= high + 1e-9:
         raise ValueError(f"{name} = {value} um is outside the allowed range {low} to {high} um")
     if not on_grid(value):
@@ -59,10 +85,20 @@ def check_length(name: str, value, low: float, high: float):
 
 
 def check_count(name: str, value, low: int, high: int):
-    if isinstance(value, bool) or not isinstance(value, int):
+    if isinstance(value, bool) or not isinstance(value, numbers.Integral):
         raise ValueError(f"{name} = {value!r} is not a whole number (allowed {low} to {high})")
     if not low <= value <= high:
         raise ValueError(f"{name} = {value} is outside the allowed range {low} to {high}")
+
+
+def check_name(value):
+    """A cell name, which is also a file name and a subcircuit name."""
+    if not isinstance(value, str) or not NAME.fullmatch(value):
+        raise ValueError(f"cell name {value!r} is not a plain identifier (letters, digits and _, "
+                         f"not starting with a digit)")
+    if value.lower() in (device.lower() for device in DEVICES):
+        raise ValueError(f"cell name {value!r} is the name of a kit device our subcircuits call "
+                         f"({', '.join(DEVICES)})")
 
 
 def check_choice(name: str, value, choices):
@@ -76,6 +112,66 @@ def check_finger(name: str, width: float, fingers: int):
     if finger < 0.3 - 1e-9 and not on_grid(finger, 0.01):
         raise ValueError(f"{name} = {width} um over {fingers} fingers gives {finger:.4f} um fingers; "
                          f"a finger under 0.3 um must be a multiple of 0.01 um")
+
+
+# ENTRY OF A PRIMITIVE FUNCTION
+
+def plain(params):
+    """PARAMS with numpy scalars turned into Python ints and floats, for the PCells and netlists."""
+    changes = {}
+    for item in dataclasses.fields(params):
+        value = getattr(params, item.name)
+        if type(value) in (bool, int, float) or not isinstance(value, numbers.Real):
+            continue
+        changes[item.name] = int(value) if isinstance(value, numbers.Integral) else real(value)
+    return dataclasses.replace(params, **changes) if changes else params
+
+
+def given(params) -> str:
+    return ", ".join(f"{item.name} = {getattr(params, item.name)!r}"
+                     for item in dataclasses.fields(params) if item.name != "name")
+
+
+def entry(kind: str):
+    """The entry of a primitive function of KIND, which checks the cell name and names the cell in errors.
+
+    On any failure the cells drawn so far are taken out of the layout again, and a size that
+    cannot be drawn raises DrawingError naming the cell, KIND and the parameter.
+    """
+    def wrap(function):
+        @functools.wraps(function)
+        def draw(params, layout: kdb.Layout) -> Primitive:
+            check_name(params.name)
+            if layout.has_cell(params.name):
+                raise ValueError(f"the layout already holds a cell {params.name}; KLayout would "
+                                 f"name the new one {params.name}$1")
+            params = plain(params)
+            before = set(layout.each_cell_bottom_up())
+            try:
+                return dataclasses.replace(function(params, layout), layout=layout)
+            except Exception as error:
+                drawn = [index for index in layout.each_cell_top_down() if index not in before]
+                if drawn:
+                    layout.delete_cells(drawn)
+                if not isinstance(error, ValueError) or getattr(error, "cell", None):
+                    raise
+                raise drawing_error(params, kind, error) from error
+        draw.kind = kind
+        return draw
+    return wrap
+
+
+def drawing_error(params, kind: str, error: ValueError) -> DrawingError:
+    parameter = getattr(error, "parameter", None)
+    if parameter:
+        cause = f"{parameter} = {getattr(params, parameter, '?')!r}"
+    else:
+        cause = given(params)
+    failure = DrawingError(f"cell {params.name} ({kind}) cannot be drawn with {cause}: {error}",
+                           parameter)
+    failure.cell = params.name
+    failure.kind = kind
+    return failure
 
 
 # ROUTING GRID
@@ -203,14 +299,20 @@ def area_um2(cell: kdb.Cell) -> float:
     return round(box.width() * box.height(), 4)
 
 
+def new_layout() -> kdb.Layout:
+    """An empty layout in the kit's database unit and technology, with the kit's PCells loaded."""
+    kit.pcell_library()
+    layout = kdb.Layout()
+    layout.dbu = kit.DBU
+    layout.technology_name = kit.TECHNOLOGY
+    return layout
+
+
 def pcell(layout: kdb.Layout, name: str, params: dict) -> kdb.Cell:
-    lib = kdb.Library.library_by_name("SG13_dev")
-    if lib is None:
-        raise kit.KitError("the kit's SG13_dev PCell library is not loaded; run under klayout -zz with "
-                           "KLAYOUT_PATH set to the kit's libs.tech/klayout")
+    lib = kit.pcell_library()
     declaration = lib.layout().pcell_id(name)
     if declaration is None:
-        raise kit.KitError(f"SG13_dev has no PCell {name!r}")
+        raise kit.KitError(f"{kit.PCELL_LIBRARY} has no PCell {name!r}")
     return layout.cell(layout.add_pcell_variant(lib, declaration, params))
 
 

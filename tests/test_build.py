@@ -1,6 +1,13 @@
+import os
 import re
+import shutil
+import subprocess
+from pathlib import Path
 
-from conftest import run_build
+import pytest
+
+from conftest import ROOT, run_build
+from madfeed import build, kit
 
 
 def failed(proc, *words):
@@ -59,3 +66,205 @@ def test_good_file_builds(tmp_path):
     assert proc.returncode == 0, proc.stdout + proc.stderr
     assert (tmp_path / "out/gds/q.gds").exists()
     assert (tmp_path / "out/cells/ok.areas.csv").read_text().startswith("cell,kind")
+
+
+def test_bad_cell_name_names_file_and_line(tmp_path):
+    sizing = tmp_path / "name.toml"
+    sizing.write_text('[[cell]]\nname = "q1"\nkind = "hbt_array"\n\n'
+                      '[[cell]]\nname = "../q2"\nkind = "hbt_array"\n')
+    failed(run_build(sizing, tmp_path), r"name\.toml:6: cell name '\.\./q2' is not a plain identifier")
+    assert not (tmp_path / "gds").exists()
+
+
+# A CELL THAT CANNOT BE DRAWN
+
+def two_cells(nx):
+    return (f'[[cell]]\nname = "q"\nkind = "hbt_array"\nnx = {nx}\n\n'
+            '[[cell]]\nname = "cap"\nkind = "mim_array"\nw = 20.0\n')
+
+
+def files(folder):
+    return {path.relative_to(folder): path.read_bytes() for path in folder.rglob("*") if path.is_file()}
+
+
+def test_cell_that_cannot_be_drawn_leaves_the_last_build(tmp_path, monkeypatch, capsys):
+    sizing = tmp_path / "pair.toml"
+    out = tmp_path / "out"
+    sizing.write_text(two_cells(1))
+    build.main(str(sizing), str(out))
+    last = files(out)
+    assert {"gds/q.gds", "gds/cap.gds", "cells/pair.areas.csv"} <= {str(path) for path in last}
+
+    # the first cell changes, and the second finds no Metal5 track for its pin
+    sizing.write_text(two_cells(2))
+    tracks = dict(kit.tracks())
+    direction, _, offset = tracks["Metal5"]
+    tracks["Metal5"] = (direction, 1000.0, offset)
+    monkeypatch.setattr(kit, "tracks", lambda name=kit.KIT: tracks)
+    capsys.readouterr()
+    with pytest.raises(SystemExit) as stop:
+        build.main(str(sizing), str(out))
+    assert stop.value.code == 2
+    message = capsys.readouterr().err
+    assert re.search(r"pair\.toml:7: cell cap \(mim_array\) cannot be drawn with w = 20\.0, .*"
+                     r"no Metal5 track fits", message), message
+    assert files(out) == last
+
+
+def test_good_build_replaces_every_file(tmp_path):
+    sizing = tmp_path / "pair.toml"
+    out = tmp_path / "out"
+    sizing.write_text(two_cells(1))
+    build.main(str(sizing), str(out))
+    first = files(out)
+    sizing.write_text(two_cells(2))
+    build.main(str(sizing), str(out))
+    second = files(out)
+    assert set(first) == set(second)
+    assert b"Nx=2" in second[Path("cells/q.spice")] and b"Nx=1" in first[Path("cells/q.spice")]
+    assert first[Path("cells/pair.areas.csv")] != second[Path("cells/pair.areas.csv")]
+    assert not [path for path in second if path.name.endswith(".part")]
+
+
+def test_unwritable_output_fails_and_leaves_no_part_file(tmp_path, capsys):
+    sizing = tmp_path / "pair.toml"
+    sizing.write_text(two_cells(1))
+    out = tmp_path / "out"
+    (out / "cells").mkdir(parents=True)
+    (out / "cells/pair.areas.csv").mkdir()  # a folder where the table should go
+    with pytest.raises(SystemExit) as stop:
+        build.main(str(sizing), str(out))
+    assert stop.value.code == 2
+    assert "cannot write the cells" in capsys.readouterr().err
+    assert not list((out / "gds").glob("*.gds"))
+    assert not [path for path in out.rglob("*") if path.name.endswith(".part")]
+
+
+# KIT NAME IN MAKE
+
+def make(*words, env=None):
+    return subprocess.run(["make", "-n", *words], cwd=ROOT, capture_output=True, text=True,
+                          env=dict(os.environ, **(env or {})))
+
+
+def test_make_stops_on_another_kit():
+    proc = make("PDK=nokit", "build")
+    assert proc.returncode != 0
+    assert "PDK = nokit is not supported; madfeed draws only for ihp-sg13g2" in proc.stderr
+
+
+def test_make_stops_on_a_kit_name_just_past_the_one():
+    for name in ("ihp-sg13g", "ihp-sg13g2x", "IHP-SG13G2", ""):
+        proc = make(f"PDK={name}", "clean")
+        assert proc.returncode != 0, name
+        assert "is not supported" in proc.stderr, name
+
+
+def test_make_takes_the_kit_by_name():
+    proc = make("PDK=ihp-sg13g2", "clean")
+    assert proc.returncode == 0, proc.stderr
+    assert "rm -rf build" in proc.stdout
+
+
+def test_make_replaces_another_kit_of_the_environment():
+    proc = make("clean", env={"PDK": "nokit"})
+    assert proc.returncode == 0, proc.stderr
+    assert "the environment's PDK = nokit is not used; madfeed builds for ihp-sg13g2" in proc.stdout
+
+
+def failing_replace(monkeypatch, *, restore_fails):
+    """os.replace that fails on the new pin file of q, and on putting an old file back if asked."""
+    real = os.replace
+
+    def replace(source, target):
+        source, target = Path(source), Path(target)
+        if source.name.endswith(".part") and target.name == "q.pins.json":
+            raise OSError("disk full")
+        if restore_fails and source.name.endswith(".old"):
+            raise OSError("disk gone")
+        real(source, target)
+
+    monkeypatch.setattr(os, "replace", replace)
+
+
+def leftovers(folder):
+    return [path for path in folder.rglob("*") if path.name.endswith((".part", ".old"))]
+
+
+def test_failed_rename_keeps_the_last_build(tmp_path, monkeypatch, capsys):
+    sizing = tmp_path / "pair.toml"
+    out = tmp_path / "out"
+    sizing.write_text(two_cells(1))
+    build.main(str(sizing), str(out))
+    last = files(out)
+    sizing.write_text(two_cells(2))
+    failing_replace(monkeypatch, restore_fails=False)
+    with pytest.raises(SystemExit) as stop:
+        build.main(str(sizing), str(out))
+    assert stop.value.code == 2
+    assert "disk full; the last build is kept" in capsys.readouterr().err
+    assert files(out) == last
+    assert not leftovers(out)
+
+
+def test_failed_copy_of_an_old_file_keeps_the_last_build(tmp_path, monkeypatch, capsys):
+    sizing = tmp_path / "pair.toml"
+    out = tmp_path / "out"
+    sizing.write_text(two_cells(1))
+    build.main(str(sizing), str(out))
+    last = files(out)
+    sizing.write_text(two_cells(2))
+    real = shutil.copyfile
+
+    def copy_half(source, target):
+        if Path(source).name == "q.spice":
+            Path(target).write_text("half")
+            raise OSError("disk full")
+        return real(source, target)
+
+    monkeypatch.setattr(shutil, "copyfile", copy_half)
+    with pytest.raises(SystemExit):
+        build.main(str(sizing), str(out))
+    assert "disk full; the last build is kept" in capsys.readouterr().err
+    assert files(out) == last
+    assert not leftovers(out)
+
+
+def test_failed_rename_into_an_empty_folder_leaves_nothing(tmp_path, monkeypatch, capsys):
+    sizing = tmp_path / "pair.toml"
+    out = tmp_path / "out"
+    sizing.write_text(two_cells(1))
+    failing_replace(monkeypatch, restore_fails=False)
+    with pytest.raises(SystemExit):
+        build.main(str(sizing), str(out))
+    assert "disk full" in capsys.readouterr().err
+    assert not files(out)
+
+
+def test_failed_put_back_removes_the_table(tmp_path, monkeypatch, capsys):
+    sizing = tmp_path / "pair.toml"
+    out = tmp_path / "out"
+    sizing.write_text(two_cells(1))
+    build.main(str(sizing), str(out))
+    sizing.write_text(two_cells(2))
+    failing_replace(monkeypatch, restore_fails=True)
+    with pytest.raises(SystemExit) as stop:
+        build.main(str(sizing), str(out))
+    assert stop.value.code == 2
+    message = capsys.readouterr().err
+    assert "disk full; putting the old files back failed too: disk gone" in message
+    assert "pair.areas.csv removed" in message
+    assert not (out / "cells/pair.areas.csv").exists()
+    assert not [path for path in out.rglob("*") if path.name.endswith(".part")]
+
+
+def test_api_write_is_whole_or_nothing(tmp_path, monkeypatch):
+    old = build.HbtArrayParams(nx=1, name="q")
+    build.write_cell(build.hbt_array(old, build.new_layout()), old, tmp_path)
+    last = files(tmp_path)
+    new = build.HbtArrayParams(nx=2, name="q")
+    primitive = build.hbt_array(new, build.new_layout())
+    failing_replace(monkeypatch, restore_fails=False)
+    with pytest.raises(OSError, match="disk full"):
+        build.write_cell(primitive, new, tmp_path)
+    assert files(tmp_path) == last

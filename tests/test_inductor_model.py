@@ -70,7 +70,7 @@ MORE = {"four_turns": (5.0, 2.1, 90.0, 4), "five_turns": (6.0, 2.1, 120.0, 5),
         "wide_three": (10.0, 2.1, 160.0, 3), "wide_one": (8.0, 2.1, 150.0, 1),
         "widest_two": (20.0, 3.0, 200.0, 2), "wide_three_large": (15.0, 2.5, 230.0, 3),
         "small_one": (12.0, 2.1, 70.0, 1), "smallest_one": (5.0, 2.1, 40.0, 1),
-        "widest_four": (20.0, 5.0, 320.0, 4)}
+        "widest_four": (12.0, 5.0, 210.0, 4)}  # near the widest four-turn spiral under the GFil.i keep-out
 
 
 @pytest.fixture(scope="module")

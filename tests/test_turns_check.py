@@ -4,7 +4,7 @@ import subprocess
 import klayout.db as kdb
 import pytest
 
-from conftest import ROOT, SPIRAL, klayout_env
+from conftest import ROOT, SPIRAL, klayout_env, run_build
 from madfeed.checks.turns import TurnsError, check, load, measure
 
 @pytest.fixture(scope="module")
@@ -24,6 +24,19 @@ def test_drawn_spiral_is_measured(spiral):
     assert (found.turns, found.w, found.d) == (2, 5.0, 60.0)
     assert found.s == pytest.approx(2.11)  # the PCell adds 10 nm per turn
     assert found.outer == pytest.approx(84.22)
+
+
+@pytest.mark.parametrize("d", [60.0, 80.0])
+def test_one_turn_spiral_is_measured_on_its_flat(tmp_path, d):
+    """A one-turn spiral under about 72 um has its feeds pull the metal's box below the flat, so the
+    ray must start from the marker's centre; 80 um is a size the metal's box also got right."""
+    (tmp_path / "sizing.toml").write_text(f'[[cell]]\nname = "one"\nkind = "inductor"\nw = 5.0\ns = 2.1\n'
+                                          f'd = {d}\nturns = 1\n')
+    result = run_build(tmp_path / "sizing.toml", tmp_path)
+    assert result.returncode == 0, result.stdout + result.stderr
+    layout, top = load(tmp_path / "gds/one.gds")
+    (found,) = measure(layout, top)
+    assert (found.turns, found.w, found.d) == (1, 5.0, d)
 
 
 def test_right_spiral_passes(spiral):

@@ -53,8 +53,8 @@ def measure(layout, top) -> list:
         if turns_metal.is_empty():
             raise TurnsError(f"IND marker at {marker.bbox().to_dtype(dbu)} holds no TopMetal2")
         box = turns_metal.bbox()
-        cy = box.center().y
-        cx = box.center().x
+        # the centre comes from the marker, since the feeds pull the metal's box below a small spiral
+        cx, cy = marker.bbox().center().x, marker.bbox().center().y
         # a horizontal ray from the centre to the left crosses each turn once on its flat
         ray = kdb.Region(kdb.Box(box.left - 1, cy - 1, cx, cy + 1))
         pieces = sorted((p.bbox() for p in (turns_metal & ray).each()), key=lambda b: b.left)

@@ -6,8 +6,9 @@ import klayout.db as kdb
 
 from madfeed import kit
 from madfeed.kit import rule
-from madfeed.primitive import (Primitive, area_um2, array_in, check_count, check_length, cuts,
+from madfeed.primitive import (Primitive, area_um2, array_in, check_count, check_length,
                                pin_on_wire, rect)
+from madfeed.primitive import entry
 
 
 @dataclass(frozen=True)
@@ -54,17 +55,16 @@ def draw_ring(cell: kdb.Cell, x1, y1, x2, y2, ring=0.5, rows=1, psd=True, cut=No
     for i, (a, b, c, d) in enumerate(sides):
         rect(cell, "Activ", a, b, c, d)
         metal.append(rect(cell, "Metal1", a, b, c, d))
-        if i < 2:
-            cuts(cell, "Cont", a, b, c, d, margin=(ring - rows_width(rows)) / 2 + edge)
-        else:
-            # keep the side rows clear of the corner contacts by one contact space
-            cuts_between(cell, a, b, c, d, ring, rows)
+        side_cuts(cell, a, b, c, d, ring, rows, along_x=i >= 2)
     if psd:
         layout = cell.layout()
         outer = kdb.DBox(x1 - ring - psd_over, y1 - ring - psd_over,
                          x2 + ring + psd_over, y2 + ring + psd_over)
         inner = kdb.DBox(x1 + psd_over, y1 + psd_over, x2 - psd_over, y2 - psd_over)
-        region = kdb.Region(outer.to_itype(layout.dbu)) - kdb.Region(inner.to_itype(layout.dbu))
+        region = kdb.Region(outer.to_itype(layout.dbu))
+        # a hole under the least enclosed area of pSD.l is left filled
+        if inner.width() * inner.height() >= rule("pSD_l") - 1e-9:
+            region -= kdb.Region(inner.to_itype(layout.dbu))
         if cut is not None:
             opening = kdb.DBox(cut[0] + psd_over, y2 - 1.0, cut[1] - psd_over, y2 + ring + 1.0)
             region -= kdb.Region(opening.to_itype(layout.dbu))
@@ -72,13 +72,33 @@ def draw_ring(cell: kdb.Cell, x1, y1, x2, y2, ring=0.5, rows=1, psd=True, cut=No
     return metal
 
 
-def cuts_between(cell, a, b, c, d, ring, rows):
+def side_cuts(cell, a, b, c, d, ring, rows, along_x):
+    """ROWS of contacts across one side of the ring, in columns along it.
+
+    Past four rows the columns stand Cnt.b1 apart, which the rule asks in one direction only, so
+    the rows keep Cnt.b and the ring width of rows_width.
+    """
     size, space, edge = rule("Cnt_a"), rule("Cnt_b"), rule("Cnt_c")
-    margin_y = (ring - rows_width(rows)) / 2 + edge
-    for cx, cy in array_in(a, b, c, d, size, space, space + edge, margin_y):
-        rect(cell, "Cont", cx - size / 2, cy - size / 2, cx + size / 2, cy + size / 2)
+    along = rule("Cnt_b1") if rows > rule("Cnt_b1_nr") else space
+    across = (ring - rows_width(rows)) / 2 + edge
+    if along_x:
+        # the top and bottom sides keep their columns one space clear of the corner contacts
+        end = along + edge
+        if c - a < size + 2 * end - 1e-9:
+            return  # too short for a cut, so tied through the contacted sides
+        xs = array_in(a, b, c, d, size, along, end, across)
+        ys = array_in(a, b, c, d, size, space, end, across)
+    else:
+        xs = array_in(a, b, c, d, size, space, across)
+        ys = array_in(a, b, c, d, size, along, across)
+    centres_x = sorted({x for x, _ in xs})
+    centres_y = sorted({y for _, y in ys})
+    for cx in centres_x:
+        for cy in centres_y:
+            rect(cell, "Cont", cx - size / 2, cy - size / 2, cx + size / 2, cy + size / 2)
 
 
+@entry("guard_ring")
 def guard_ring(params: GuardRingParams, layout: kdb.Layout) -> Primitive:
     cell = layout.create_cell(params.name)
     w, h, r = params.width, params.height, params.ring

@@ -7,6 +7,7 @@ import klayout.db as kdb
 from madfeed.kit import rule
 from madfeed.primitive import (Primitive, area_um2, check_count, check_length, cuts, pcell,
                                pin_on_wire, rect, shapes_of, snap)
+from madfeed.primitive import entry
 from madfeed.primitives.guard_ring import draw_ring
 
 EMITTER_STEP = 1.85  # PCell emitter pitch, um
@@ -47,6 +48,7 @@ class HbtArrayParams:
         return [f"B{i + 1}" for i in range(self.devices)]
 
 
+@entry("hbt_array")
 def hbt_array(params: HbtArrayParams, layout: kdb.Layout) -> Primitive:
     cell = layout.create_cell(params.name)
     device = pcell(layout, "npn13G2", {"Nx": params.nx, "le": f"{params.le}u"})

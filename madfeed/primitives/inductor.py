@@ -1,19 +1,26 @@
 from __future__ import annotations
 
+import math
 from dataclasses import dataclass
 
 import klayout.db as kdb
 
 from madfeed import kit
 from madfeed import partial_inductance as partial
-from madfeed.inductor_model import Spiral, feed_separation
-from madfeed.primitive import Primitive, area_um2, cuts, pcell, pin_on_wire, rect, shapes_of, um
+from madfeed.inductor_model import (D_MIN, LEAD, PITCH_STEP, S_MAX, S_MIN, TURNS_MAX, TURNS_MIN, W_MIN,
+                                    Spiral, feed_separation, pcell_min_d)
+from madfeed.kit import GRID
+from madfeed.primitive import (Primitive, area_um2, check_count, check_length, cuts, on_grid, pcell,
+                               pin_on_wire, rect, shapes_of, um)
+from madfeed.primitive import entry
 from madfeed.primitives.guard_ring import draw_ring
 
 RING_GAP = 1.0  # ring inside edge to the IND keep-out, um
 RING = 0.5
 CUT = 2.0  # opening in the ring, so it is no shorted turn
 STUB = 2.0  # TopMetal2 below each lead, TM2.a wide, holding the pin
+W_DRAWN = 29.99  # widest track without slits, Slt.c.TM2
+KEEP_OUT = 400.0  # widest no-fill area across, GFil.i
 
 
 @dataclass(frozen=True)
@@ -23,9 +30,28 @@ class InductorParams:
     d: float = 60.0  # inner diameter across flats, um
     turns: int = 2
     ring: bool = False  # grounded substrate ring with one cut
-    name: str = "inductor"
+    name: str = "spiral"
 
     def __post_init__(self):
+        # A 30 um track needs slits (Slt.c.TM2), which the kit's LVS deck would read as a narrower w.
+        # The PCell covers its keep-out with no-fill layers, which GFil.i holds to 400 um across, so
+        # the turns and the greatest d follow from w and s.
+        check_length("w", self.w, W_MIN, W_DRAWN)
+        check_length("s", self.s, S_MIN, S_MAX)
+        check_count("turns", self.turns, TURNS_MIN, TURNS_MAX)
+        # the PCell halves w + s for the feeds of one and two turns, which a 5 nm step puts off grid
+        if self.turns <= 2 and not on_grid(self.s, 2 * GRID):
+            raise ValueError(f"s = {self.s} um is off the 0.01 um grid on which inductor2 draws one and two "
+                             f"turns (allowed {S_MIN} to {S_MAX} um in steps of 0.01 um at turns = {self.turns})")
+        if keep_out(self.w, self.s, least_d(self.w, self.s, self.turns), self.turns) > KEEP_OUT + 1e-6:
+            most = max((n for n in range(1, self.turns)
+                        if keep_out(self.w, self.s, least_d(self.w, self.s, n), n) <= KEEP_OUT + 1e-6),
+                       default=0)
+            raise ValueError(f"turns = {self.turns} is outside the allowed range 1 to {most} at w = {self.w} "
+                             f"um and s = {self.s} um, whose keep-out would pass {KEEP_OUT:g} um (GFil.i)")
+        least = least_d(self.w, self.s, self.turns)
+        greatest = round(least + KEEP_OUT - keep_out(self.w, self.s, least, self.turns), 6)
+        check_length("d", self.d, least, greatest)
         Spiral(self.w, self.s, self.d, self.turns)
         if not isinstance(self.ring, bool):
             raise ValueError(f"ring = {self.ring!r} is not true or false")
@@ -33,6 +59,17 @@ class InductorParams:
     @property
     def spiral(self) -> Spiral:
         return Spiral(self.w, self.s, self.d, self.turns)
+
+
+def least_d(w: float, s: float, turns: int) -> float:
+    """Least inner diameter the model takes, on the PCell's 0.01 um grid."""
+    least = max(D_MIN, pcell_min_d(w, s, turns))
+    return round(math.ceil(round(least / (2 * GRID), 6)) * 2 * GRID, 6)
+
+
+def keep_out(w: float, s: float, d: float, turns: int) -> float:
+    """Width of the PCell's IND keep-out across flats, the octagon its no-fill layers cover."""
+    return round(d + 2 * turns * (w + s + PITCH_STEP) - 2 * s + 2 * LEAD, 6)
 
 
 def route_inductance(routes: dict, plane: str | None = None) -> float:
@@ -68,6 +105,7 @@ def planned_route(spiral: Spiral, legs=(0.0, 0.0), plane: str | None = "Metal1")
     return route_inductance(routes, plane)
 
 
+@entry("inductor")
 def inductor(params: InductorParams, layout: kdb.Layout) -> Primitive:
     cell = layout.create_cell(params.name)
     spiral = pcell(layout, "inductor2", {"w": um(params.w), "s": um(params.s), "d": um(params.d),

@@ -8,6 +8,7 @@ from madfeed import kit
 from madfeed.kit import rule
 from madfeed.primitive import (Primitive, area_um2, check_count, check_length, pcell, pin_on_wire,
                                rect, shapes_of, snap, um)
+from madfeed.primitive import entry
 
 BUS = 0.8  # Metal5 strip under the array that holds the BOT pin
 
@@ -26,8 +27,17 @@ class MimArrayParams:
         check_length("l", self.l, 2.4, 75.0)
         check_count("rows", self.rows, 1, 16)
         check_count("columns", self.columns, 1, 16)
+        # MIM.gR is a budget for the whole chip, so one array may take it all and no more
+        budget = rule("Mim_gR")
+        area = self.rows * self.columns * self.w * self.l
+        if area > budget + 1e-6:
+            units = int(budget // (self.w * self.l))
+            raise ValueError(f"rows = {self.rows} and columns = {self.columns} of {self.w} by {self.l} um "
+                             f"units give {area:.0f} um2 of MIM, over the {budget:.0f} um2 a chip may hold "
+                             f"(MIM.gR; allowed rows times columns up to {units} at this unit)")
 
 
+@entry("mim_array")
 def mim_array(params: MimArrayParams, layout: kdb.Layout) -> Primitive:
     cell = layout.create_cell(params.name)
     unit = pcell(layout, "cmim", {"w": um(params.w), "l": um(params.l)})

@@ -1,5 +1,6 @@
 from __future__ import annotations
 
+import math
 from dataclasses import dataclass
 
 import klayout.db as kdb
@@ -8,6 +9,7 @@ from madfeed import kit
 from madfeed.kit import GRID, rule
 from madfeed.primitive import (Primitive, area_um2, check_count, check_finger, check_length, cuts,
                                on_grid, pcell, pin_on_wire, rect, shapes_of, snap, um, via_stack)
+from madfeed.primitive import entry
 from madfeed.primitives.guard_ring import draw_ring
 
 UNIT_GAP = 0.42  # Activ to Activ between units, um
@@ -53,6 +55,7 @@ class NmosMirrorParams:
         return "D" * self.dummies + core + "D" * self.dummies
 
 
+@entry("nmos_mirror")
 def nmos_mirror(params: NmosMirrorParams, layout: kdb.Layout) -> Primitive:
     cell = layout.create_cell(params.name)
     unit = pcell(layout, "nmos", {"w": um(params.w), "l": um(params.l), "ng": params.ng})
@@ -75,16 +78,30 @@ def nmos_mirror(params: NmosMirrorParams, layout: kdb.Layout) -> Primitive:
     gate_top = round(gate_y1 + GATE_M1, 6)
     gate_bus_y = track * round((gate_top + 0.6) / track)
 
+    # Under 0.3 um the PCell widens Activ at the contacts only, so its gates end short of the
+    # bar and are drawn up to it.
+    gate_ends = [p for p in poly if p.top < bar_y1 - 1e-9]
+    # the bar over one short gate of a dummy is widened to hold a contact
+    half_bar = (rule("Cnt_a") + 2 * rule("Cnt_d")) / 2
+    middle = (poly[0].left + poly[-1].right) / 2
+    dummy_x1 = min(poly[0].left, GRID * math.floor((middle - half_bar) / GRID + 1e-6))
+    dummy_x2 = max(poly[-1].right, GRID * math.ceil((middle + half_bar) / GRID - 1e-6))
+    # a strip over a short source or drain is lengthened down to the least Metal1 area, M1.d
+    strip_y1 = min(0.0, GRID * math.floor((wf - rule("M1_d") / STRIP) / GRID + 1e-6))
+
     active_x = []
     for k, role in enumerate(sequence):
         dx = k * pitch
         cell.insert(kdb.DCellInstArray(unit.cell_index(), kdb.DTrans(dx, 0)))
         gx1, gx2 = poly[0].left + dx, poly[-1].right + dx
+        for p in gate_ends:
+            rect(cell, "GatPoly", p.left + dx, p.top, p.right + dx, bar_y1)
         if role == "D":
-            rect(cell, "GatPoly", gx1, bar_y1, gx2, bar_y1 + BAR)
-            cuts(cell, "Cont", gx1, bar_y1, gx2, bar_y1 + BAR, margin=rule("Cnt_d"))
+            bx1, bx2 = dummy_x1 + dx, dummy_x2 + dx
+            rect(cell, "GatPoly", bx1, bar_y1, bx2, bar_y1 + BAR)
+            cuts(cell, "Cont", bx1, bar_y1, bx2, bar_y1 + BAR, margin=rule("Cnt_d"))
             s = strips[0]
-            rect(cell, "Metal1", s.left + dx, gate_y1, gx2, gate_top)
+            rect(cell, "Metal1", s.left + dx, gate_y1, bx2, gate_top)
             rect(cell, "Metal1", s.left + dx, s.top - 0.1, s.right + dx, gate_top)
         else:
             active_x.append((gx1, gx2))
@@ -92,7 +109,7 @@ def nmos_mirror(params: NmosMirrorParams, layout: kdb.Layout) -> Primitive:
             net = "VSS" if role == "D" or i % 2 == 0 else ("REF" if role == "R" else "OUT")
             x0 = s.center().x + dx
             sx1, sx2 = snap(x0 - STRIP / 2), snap(x0 + STRIP / 2)
-            rect(cell, "Metal1", sx1, 0.0, sx2, wf)
+            rect(cell, "Metal1", sx1, strip_y1, sx2, wf)
             cuts(cell, "Via1", sx1, 0.0, sx2, wf, margin=0.05)
             y_bus = bus_y[net]
             rect(cell, "Metal2", sx1, y_bus - BUS / 2, sx2, wf)

@@ -4,8 +4,10 @@ from dataclasses import dataclass
 
 import klayout.db as kdb
 
+from madfeed import kit
 from madfeed.primitive import (Primitive, area_um2, check_choice, check_count, check_length, cuts,
                                pcell, pin_on_wire, rect, shapes_of, snap, um)
+from madfeed.primitive import entry
 from madfeed.primitives.guard_ring import draw_ring
 
 KINDS = ("rppd", "rsil")
@@ -15,6 +17,7 @@ SAFE_PS = (0.36, 0.7)  # bend spacings the PCell draws clean: up to the first, f
 BODY_GAP = 1.0  # PolyRes to PolyRes between segments, um
 LEAD = 0.8  # Metal1 and Metal2 leads and buses, tall enough to hold a track
 LEAD_GAP = 0.3  # between leads and buses on one metal
+LEAD_WIDE = 10.0  # widest lead, so no gap of LEAD_GAP meets the wide-metal spacing M1.f or Mn.f
 TIE_GAP = 0.6  # EXTBlock to the tie's Activ
 RING_GAP = 1.0
 
@@ -73,10 +76,31 @@ def terminals(layout, device):
     return sorted(heads, key=lambda box: (round(box.bottom, 3), box.left))
 
 
+def holding_track(layer: str, x1: float, x2: float, size: float = 0.3) -> tuple:
+    """X1 and X2 widened, where need be, to hold a pin of SIZE on a vertical track of LAYER."""
+    _, pitch, offset = kit.tracks()[layer]
+    half = size / 2
+    centre = (x1 + x2) / 2
+    nearest = offset + pitch * round((centre - offset) / pitch)
+    for track in sorted((nearest - pitch, nearest, nearest + pitch), key=lambda t: abs(t - centre)):
+        if x1 + half - 1e-9 <= track <= x2 - half + 1e-9:
+            return x1, x2
+    return min(x1, snap(nearest - half)), max(x2, snap(nearest + half))
+
+
+def narrowed(head: kdb.DBox) -> kdb.DBox:
+    """The lead of a contact head, centred on it and at most LEAD_WIDE across."""
+    if head.width() <= LEAD_WIDE + 1e-9:
+        return head
+    x1 = snap(head.center().x - LEAD_WIDE / 2)
+    return kdb.DBox(x1, head.bottom, x1 + LEAD_WIDE, head.top)
+
+
 def shifted(box: kdb.DBox, dx: float) -> kdb.DBox:
     return kdb.DBox(box.left + dx, box.bottom, box.right + dx, box.top)
 
 
+@entry("resistor_string")
 def resistor_string(params: ResistorStringParams, layout: kdb.Layout) -> Primitive:
     cell = layout.create_cell(params.name)
     values = {"w": um(params.w), "l": um(params.l)}
@@ -101,10 +125,12 @@ def resistor_string(params: ResistorStringParams, layout: kdb.Layout) -> Primiti
     lines = []
 
     def lead_down(head, y):
-        return rect(cell, "Metal1", head.left, y, head.right, head.top)
+        lead = narrowed(head)
+        return rect(cell, "Metal1", lead.left, y, lead.right, head.top)
 
     def lead_up(head, y):
-        return rect(cell, "Metal1", head.left, head.bottom, head.right, y)
+        lead = narrowed(head)
+        return rect(cell, "Metal1", lead.left, head.bottom, lead.right, y)
 
     down = snap(bottom - LEAD_GAP - LEAD)
     up = snap(top + LEAD_GAP + LEAD)
@@ -131,13 +157,11 @@ def resistor_string(params: ResistorStringParams, layout: kdb.Layout) -> Primiti
         else:
             end_head, at_top = low[-1], False
         if at_top:
-            lead_up(end_head, up)
-            pin_on_wire(cell, pins, "B", "Metal1",
-                        kdb.DBox(end_head.left, up - LEAD, end_head.right, up))
+            end = lead_up(end_head, up)
+            pin_on_wire(cell, pins, "B", "Metal1", kdb.DBox(end.left, up - LEAD, end.right, up))
         else:
-            lead_down(end_head, down)
-            pin_on_wire(cell, pins, "B", "Metal1",
-                        kdb.DBox(end_head.left, down, end_head.right, down + LEAD))
+            end = lead_down(end_head, down)
+            pin_on_wire(cell, pins, "B", "Metal1", kdb.DBox(end.left, down, end.right, down + LEAD))
         lowest = down
     else:
         for i in range(n):
@@ -156,10 +180,13 @@ def resistor_string(params: ResistorStringParams, layout: kdb.Layout) -> Primiti
             b_low = snap(down - LEAD_GAP - LEAD)
             via_y = snap(down + LEAD + LEAD_GAP)
             for head in high:
-                rect(cell, "Metal1", head.left, via_y, head.right, head.top)
-                cuts(cell, "Via1", head.left, via_y, head.right, head.top)
-                rect(cell, "Metal2", head.left, b_low, head.right, head.top)
-            b_bus = rect(cell, "Metal2", high[0].left, b_low, high[-1].right, b_low + LEAD)
+                lead = narrowed(head)
+                rect(cell, "Metal1", lead.left, via_y, lead.right, head.top)
+                cuts(cell, "Via1", lead.left, via_y, lead.right, head.top)
+                rect(cell, "Metal2", lead.left, b_low, lead.right, head.top)
+            # one narrow segment may leave no Metal2 track over the bus, so it reaches for one
+            bus_x1, bus_x2 = holding_track("Metal2", high[0].left, high[-1].right)
+            b_bus = rect(cell, "Metal2", bus_x1, b_low, bus_x2, b_low + LEAD)
             pin_on_wire(cell, pins, "B", "Metal2", b_bus)
             lowest = b_low
         pin_on_wire(cell, pins, "A", "Metal1", a_bus)

@@ -21,6 +21,17 @@ The layout checks are ours and run on every built cell beside signoff.
 | `make turns-check` | `madfeed.checks.turns` | spiral turns and diameter against the netlist |
 | `make ring-check` | `madfeed.checks.ring` | substrate rings around HBTs, mirrors and spirals |
 
+`make digest` writes a geometry view of each library cell (polygons, area and bounding box by
+layer) to `tests/cases/digest/`, and `make param-tables` writes the parameter tables of
+the Primitive datasheet. Tests hold the build and the classes to them, so a change of geometry or of a
+range shows in review.
+
+`make` also builds the range sweep (`tests/cases/sweep/sweep.toml`, every primitive at the corners
+of its accepted ranges) into `build/sweep/`, and `make test` signs it off with
+`signoff/sweep.toml`. `make random SEED=1 COUNT=20` draws a sizing file at random from the accepted
+ranges and runs it through DRC, LVS and extraction for review; CI does not run it (Primitive
+datasheet, Range sweep).
+
 `make study` writes the figures of the equation study, the inductor model fit and the LNA budgets
 (area, gain, noise and the IIP3 model) into `build/study/`. `make trade` runs the sizing levers of the
 LNA through the benches at three corners (about 5 minutes a variant) and writes the NF against IIP3
@@ -45,7 +56,38 @@ The EDA programs come with the machine, not with a Debian package. `make` checks
 | signoff | the project's sign-off |
 
 The kit is `ihp-sg13g2` under `PDK_ROOT`. The Makefile sets `PDK=ihp-sg13g2` and `KLAYOUT_PATH` to
-the kit's `libs.tech/klayout`.
+the kit's `libs.tech/klayout`. `make PDK=NAME` with any other kit stops at once, and a `PDK` of another
+kit in the environment is replaced with a note.
+
+## Python API
+
+The primitives draw in the project's Python (`.venv/bin/python`) as well as under `klayout -zz -r`.
+Where KLayout has not loaded the kit's SG13_dev PCells, the package loads them from the kit under
+`PDK_ROOT` itself. `make` puts the project on the path of `.venv/bin/python`, so `import madfeed` works
+from any folder. A `.venv` that is a link to the virtualenv of another checkout is left alone, and
+there the package is imported from the project folder. Under KLayout, the project folder goes in
+`KLAYOUT_PYTHONPATH`.
+
+```python
+import madfeed
+
+layout = madfeed.new_layout()
+params = madfeed.MimArrayParams(w=12.8, l=12.8, rows=2, columns=2, name="cap_1p")
+cap = madfeed.mim_array(params, layout)
+
+# out/gds/cap_1p.gds, out/cells/cap_1p.spice and out/cells/cap_1p.pins.json
+madfeed.write_cell(cap, params, "out")
+print(cap.subckt)
+for pin in cap.pins:
+    print(pin.name, pin.layer, pin.box)
+print(f"area {cap.area_um2:.1f} um2")
+```
+
+The parameter classes, their defaults and ranges are tabled in the Primitive datasheet (section
+Parameter classes). A value out of range or off the 5 nm grid is refused when the class is made, and a
+cell name that is no plain identifier when it is drawn. A size that cannot be drawn raises
+`madfeed.DrawingError`, which names the cell and the primitive, and the parameter where the drawing
+knows it (otherwise every parameter).
 
 ## Sign-off
 
@@ -59,7 +101,7 @@ item that signoff itself cannot judge, and the row names the project check that 
 
 | path | contents |
 |---|---|
-| `madfeed/` | the package: `kit.py` (paths, layers, the metal and via stack, tracks, rule values read from the kit's DRC rule file), `primitive.py` (types, checks, drawing, pin file), `inductor_model.py`, `partial_inductance.py` (the sum over a spiral's drawn metal), `extract.py`, `spice.py` (runs, corners read from the locked limits files), `build.py` |
+| `madfeed/` | the package: `kit.py` (paths, layers, the metal and via stack, tracks, rule values read from the kit's DRC rule file), `primitive.py` (types, checks, drawing, pin file), `inductor_model.py`, `partial_inductance.py` (the sum over a spiral's drawn metal), `extract.py`, `spice.py` (runs, corners read from the locked limits files), `build.py`, `digest.py` (the geometry views) |
 | `madfeed/primitives/` | one module per primitive (`hbt_array`, `nmos_mirror`, `resistor_string`, `mim_array`, `inductor`, `guard_ring`) |
 | `madfeed/checks/` | our layout checks (`rules.py`, `turns.py`, `ring.py`) and `drc.py`, the kit's DRC deck run on the lone guard ring |
 | `madfeed/blocks/` | block generators, empty until the LNA is built |
@@ -70,7 +112,7 @@ item that signoff itself cannot judge, and the row names the project check that 
 | `models/` | the generated inductor model library |
 | `study/` | the equation study of the input stage (`study/equations/`), the fit of the inductor model and its skin check (`study/inductor/`), and the LNA's budgets, IIP3 model and sizing trade with its variants (`study/lna/`) |
 | `signoff/` | configurations, locked limits, `pending` |
-| `scripts/` | the tool check, the signoff driver of `make test` and the datasheet generator |
+| `scripts/` | the tool check, the signoff driver of `make test`, the datasheet generator, the parameter tables and the random draw of sizes |
 | `doc/` | the Primitive datasheet with its generated tables, the LNA sizing note, the LNA datasheet draft and the design review table |
 | `tests/` | pytest cases, their inputs (`tests/cases/`) and the planted faults (`tests/faults/`) |
 
