@@ -41,15 +41,30 @@ class PartialWrite(OSError):
     """A failed rename after which the old files could not all be put back."""
 
 
-def line_of(text: str, name: str) -> int:
-    for number, line in enumerate(text.splitlines(), 1):
-        if line.replace(" ", "") == f'name="{name}"':
+def line_of(text: str, index: int) -> int | None:
+    """Line of the name key of the INDEX-th [[cell]] entry, else of its header line.
+
+    None when the file has no such header, as when the cells are written as inline tables.
+    """
+    lines = text.splitlines()
+    headers = [number for number, line in enumerate(lines, 1)
+               if "".join(line.split("#")[0].split()) in ("[[cell]]", '[["cell"]]', "[['cell']]")]
+    if index >= len(headers):
+        return None
+
+    # the entry ends at the next table header of any kind
+    header = headers[index]
+    for number, line in enumerate(lines[header:], header + 1):
+        if line.lstrip().startswith("["):
+            break
+        key, equals, _ = line.partition("=")
+        if equals and key.strip().strip("\"'") == "name":
             return number
-    return 0
+    return header
 
 
 def read_sizing(path: Path) -> list:
-    """Cell entries of a sizing file, each checked; errors name the file and line."""
+    """Cell entries of a sizing file, each checked; errors name the file and the entry's line."""
     if not path.is_file():
         raise SizingError(f"{path}: sizing file not found")
     text = path.read_text()
@@ -62,9 +77,12 @@ def read_sizing(path: Path) -> list:
         raise SizingError(f"{path}: no [[cell]] entries")
     cells = []
     seen = set()
-    for entry in entries:
+    for index, entry in enumerate(entries):
+        line = line_of(text, index)
+        where = f"{path}:{line}" if line else f"{path}: cell entry {index + 1}"
+        if not isinstance(entry, dict):
+            raise SizingError(f"{where}: {entry!r} is not a table of cell values")
         name = entry.get("name")
-        where = f"{path}:{line_of(text, name) if isinstance(name, str) else 0}"
         try:
             check_name(name)
         except ValueError as err:
@@ -234,8 +252,9 @@ def main(sizing: str, out: str):
 
     # DRAW EVERY CELL BEFORE ANY FILE IS WRITTEN
     drawn = []
-    for kind, params in cells:
-        where = f"{sizing_path}:{line_of(text, params.name)}"
+    for index, (kind, params) in enumerate(cells):
+        line = line_of(text, index)
+        where = f"{sizing_path}:{line}" if line else f"{sizing_path}: cell entry {index + 1}"
         try:
             drawn.append((kind, params, draw_cell(kind, params)))
         except (ValueError, RuntimeError) as err:

@@ -8,6 +8,7 @@ import pytest
 
 from conftest import ROOT, run_build
 from madfeed import build, kit
+from madfeed.build import SizingError, read_sizing
 
 
 def failed(proc, *words):
@@ -38,6 +39,13 @@ def test_bad_value_names_file_line_and_range(tmp_path):
     sizing.write_text('[[cell]]\nname = "q1"\nkind = "hbt_array"\nnx = 2\n\n'
                       '[[cell]]\nname = "q2"\nkind = "hbt_array"\nnx = 12\n')
     failed(run_build(sizing, tmp_path), r"value\.toml:7", r"nx = 12", r"1 to 10")
+
+
+def test_single_quoted_name_names_the_line(tmp_path):
+    sizing = tmp_path / "value.toml"
+    sizing.write_text('[[cell]]\nname = "q1"\nkind = "hbt_array"\n\n'
+                      "[[cell]]\nname = 'q2'\nkind = 'hbt_array'\nnx = 12\n")
+    failed(run_build(sizing, tmp_path), r"value\.toml:6:", r"nx = 12")
 
 
 def test_unknown_parameter_fails(tmp_path):
@@ -268,3 +276,56 @@ def test_api_write_is_whole_or_nothing(tmp_path, monkeypatch):
     with pytest.raises(OSError, match="disk full"):
         build.write_cell(primitive, new, tmp_path)
     assert files(tmp_path) == last
+
+
+# SIZING READER
+
+FIRST = '[[cell]]\nname = "q1"\nkind = "hbt_array"\n\n'  # lines 1 to 4
+
+# second entry from line 5: its text, the line its error must name, words of the error
+SECOND = {
+    "single_quotes": ("[[cell]]\nname = 'q2'\nkind = 'hbt_array'\nnx = 12\n", 6, "nx = 12"),
+    "trailing_comment": ('[[cell]]\nname = "q2"  # second\nkind = "hbt_array"\nnx = 12\n', 6, "nx = 12"),
+    "no_spaces": ('[[ cell ]]\n\tname="q2"\nkind="hbt_array"\nnx=12\n', 6, "nx = 12"),
+    "not_a_string": ('[[cell]]\nkind = "hbt_array"\nname = 5\n', 7, "cell name 5"),
+    "no_name": ('[[cell]]  # q2\nkind = "hbt_array"\nnx = 2\n', 5, "cell name None"),
+    "listed_twice": ('[[cell]]\nkind = "hbt_array"\nname = "q1"\n', 7, "listed twice"),
+}
+
+
+def sizing_error(tmp_path, text) -> str:
+    sizing = tmp_path / "sizing.toml"
+    sizing.write_text(text)
+    with pytest.raises(SizingError) as error:
+        read_sizing(sizing)
+    return str(error.value).replace(str(sizing), "sizing.toml")
+
+
+@pytest.mark.parametrize("case", SECOND)
+def test_error_names_the_line_of_the_entry(tmp_path, case):
+    text, line, words = SECOND[case]
+    message = sizing_error(tmp_path, FIRST + text)
+    assert message.startswith(f"sizing.toml:{line}: "), message
+    assert words in message
+
+
+def test_entry_without_name_before_a_named_one(tmp_path):
+    text = '# two cells\n[[cell]]\nkind = "hbt_array"\n\n[[cell]]\nname = "q2"\nkind = "hbt_array"\n'
+    message = sizing_error(tmp_path, text)
+    assert message.startswith("sizing.toml:2: "), message
+
+
+def test_name_of_another_table_is_not_taken(tmp_path):
+    text = '# one cell\n[[cell]]\nkind = "hbt_array"\n\n[notes]\nname = "q"\n'
+    message = sizing_error(tmp_path, text)
+    assert message.startswith("sizing.toml:2: "), message
+
+
+@pytest.mark.parametrize("text, words", [
+    ('cell = [{ name = "q", kind = "transistor" }]\n', "has kind 'transistor'"),
+    ("cell = [1, 2]\n", "1 is not a table of cell values"),
+])
+def test_inline_entries_are_named_by_count(tmp_path, text, words):
+    message = sizing_error(tmp_path, text)
+    assert message.startswith("sizing.toml: cell entry 1: "), message
+    assert words in message

@@ -27,6 +27,7 @@ EXPECTED = {
     "hbt_cont_run_past": [("npn13G2", "substrate ring open, 1 gap", [0.1])],
     "hbt_jumper": [("npn13G2", "substrate ring open, 1 gap", [1.0])],
     "hbt_two_jumpers": [("npn13G2", "gaps are not measured", [])],
+    "hbt_jumper_notch": [("npn13G2", "substrate ring open, 1 gap", [1.0])],
     "hbt_label_apart": [("npn13G2", TIED, [])],
     "hbt_no_label": [("npn13G2", TIED, [])],
     "hbt_via_metal2": [],
@@ -115,6 +116,16 @@ def test_printed_finding(cases):
     line = [text for text in proc.stdout.splitlines() if "ring open" in text][0]
     assert "hbt_two_gaps_b: npn13G2 at (0.000, 0.000) um" in line
     assert line.index("2.000 um at (-5.300, 0.000)") < line.index("1.000 um at (5.300, 0.000)")
+
+
+# none, one and two findings, so the plural is read on both sides of one
+SUMMARY = {"hbt_full": "0 findings", "hbt_gap_1um": "1 finding", "hbt_two_gaps_a": "2 findings"}
+
+
+@pytest.mark.parametrize("name", sorted(SUMMARY))
+def test_summary_line(cases, name):
+    proc = run(pins(cases, name))
+    assert proc.stdout.splitlines()[0] == f"{pins(cases, name)}: {SUMMARY[name]}"
 
 
 @pytest.mark.parametrize("name", BROKEN)

@@ -111,6 +111,13 @@ def test_check_refuses(cases, name):
         rules.check(cases / f"{name}.gds")
 
 
+def test_missing_file_is_named(cases):
+    path = cases / "missing.gds"
+    with pytest.raises(rules.RulesError) as error:
+        rules.check(path)
+    assert str(error.value) == f"{path}: no such file"
+
+
 # COMMAND LINE
 
 def test_cli_violation(cases):
@@ -139,6 +146,12 @@ def test_cli_refuses(cases, name):
     result = run_cli(cases / f"{name}.gds")
     assert result.returncode == 2
     assert result.stderr.startswith("error:")
+
+
+def test_cli_names_the_missing_file(cases):
+    result = run_cli(cases / "m2e_inside.gds", cases / "missing.gds")
+    assert result.returncode == 2
+    assert result.stderr == f"error: {cases / 'missing.gds'}: no such file\n"
 
 
 def test_cli_several_files(cases):

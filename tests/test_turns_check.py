@@ -1,11 +1,14 @@
+import json
 import shutil
 import subprocess
+import sys
 
 import klayout.db as kdb
 import pytest
 
 from conftest import ROOT, SPIRAL, klayout_env, run_build
-from madfeed.checks.turns import TurnsError, check, load, measure
+from madfeed.checks.turns import TurnsError, check, load, measure, spiral_cells
+
 
 @pytest.fixture(scope="module")
 def spiral(spiral_build):
@@ -110,3 +113,62 @@ def test_planted_extra_turn_is_caught(tmp_path):
     assert proc.returncode == 0, proc.stdout + proc.stderr
     findings = check(tmp_path / "out/gds/spiral.gds", tmp_path / "out/cells/spiral.spice")
     assert len(findings) == 1 and "3 turns" in findings[0]
+
+
+# COMMAND LINE
+
+def run(*args):
+    return subprocess.run([sys.executable, "-m", "madfeed.checks.turns", *map(str, args)], cwd=ROOT,
+                          capture_output=True, text=True)
+
+
+def pin_record(folder, cell, kind, **extra):
+    record = {"cell": cell, "kind": kind, "pins": [], "ports": [], "area_um2": 1.0,
+              "bbox": [0, 0, 1, 1], "ringed": False, **extra}
+    (folder / "cells").mkdir(parents=True, exist_ok=True)
+    (folder / "cells" / f"{cell}.pins.json").write_text(json.dumps(record))
+
+
+@pytest.fixture
+def build_copy(spiral_build, tmp_path):
+    """The spiral build with a ring cell named before it and one after it."""
+    folder = tmp_path / "build"
+    for part in ("cells", "gds"):
+        shutil.copytree(spiral_build / part, folder / part)
+    pin_record(folder, "aa_ring", "guard_ring")
+    pin_record(folder, "zz_ring", "guard_ring")
+    return folder
+
+
+@pytest.mark.parametrize("args", [(), ("cell.gds",), ("cell.gds", "cell.spice", "more"), ("--build",)])
+def test_bad_arguments_give_usage(args):
+    proc = run(*args)
+    assert proc.returncode == 2, proc.stdout + proc.stderr
+    assert proc.stderr.startswith("usage:")
+
+
+def test_spiral_cells_skip_other_kinds(build_copy):
+    assert spiral_cells(build_copy) == ["spiral"]
+    pin_record(build_copy, "block", "lna", spirals=2)
+    pin_record(build_copy, "no_spirals", "lna", spirals=0)
+    assert spiral_cells(build_copy) == ["block", "spiral"]
+
+
+def test_build_option_checks_the_spiral(build_copy):
+    proc = run("--build", build_copy)
+    assert proc.returncode == 0, proc.stdout + proc.stderr
+    assert proc.stdout.splitlines() == [f"{build_copy / 'gds/spiral.gds'}: 0 turns findings"]
+
+
+def test_build_option_without_spiral_fails(tmp_path):
+    pin_record(tmp_path, "ring", "guard_ring")
+    proc = run("--build", tmp_path)
+    assert proc.returncode == 2
+    assert "no cell" in proc.stderr and "holds a spiral" in proc.stderr
+
+
+def test_build_option_with_garbled_pin_file_fails(build_copy):
+    (build_copy / "cells/garbled.pins.json").write_text('{"cell": "garbled", "kind": ')
+    proc = run("--build", build_copy)
+    assert proc.returncode == 2
+    assert "garbled.pins.json" in proc.stderr

@@ -115,6 +115,15 @@ def jumper(layers, inside=False):
     return add(layers, "Metal1", box(x1, -1.5, x1 + 0.8, 1.5))
 
 
+def held_off(layers, space=0.08):
+    """Metal1 inside the ring, joined to it below the gap at y 0 on the right side and SPACE um off it
+    above. Under 0.1 um the first closing step fills that notch and makes a second bridge, so only the
+    loop as drawn gives one gap."""
+    x2 = INNER - space
+    add(layers, "Metal1", box(INNER - 0.6, -1.5, INNER + 0.2, -1.0))
+    return add(layers, "Metal1", box(INNER - 0.6, -1.5, x2, 1.5))
+
+
 # TIES
 
 def tied(layers):
@@ -152,6 +161,8 @@ CASES = {
     "hbt_jumper": ("hbt_array", False, lambda: tied(hbt(jumper(ring([across("right", 1.0)]))))),
     "hbt_two_jumpers": ("hbt_array", False,
                         lambda: tied(hbt(jumper(jumper(ring([across("right", 1.0)])), inside=True)))),
+    "hbt_jumper_notch": ("hbt_array", False,
+                         lambda: tied(hbt(held_off(jumper(ring([across("right", 1.0)])))))),
     "hbt_label_apart": ("hbt_array", False, lambda: label_apart(hbt(ring()))),
     "hbt_no_label": ("hbt_array", False, lambda: hbt(ring())),
     "hbt_via_metal2": ("hbt_array", False, lambda: through_metal2(hbt(ring()))),
