@@ -63,6 +63,12 @@ def line_of(text: str, index: int) -> int | None:
     return header
 
 
+def entry_place(path: Path, text: str, index: int) -> str:
+    """Where the INDEX-th entry of a sizing file stands, for its errors: the file and line, or its count."""
+    line = line_of(text, index)
+    return f"{path}:{line}" if line else f"{path}: cell entry {index + 1}"
+
+
 def read_sizing(path: Path) -> list:
     """Cell entries of a sizing file, each checked; errors name the file and the entry's line."""
     if not path.is_file():
@@ -78,8 +84,7 @@ def read_sizing(path: Path) -> list:
     cells = []
     seen = set()
     for index, entry in enumerate(entries):
-        line = line_of(text, index)
-        where = f"{path}:{line}" if line else f"{path}: cell entry {index + 1}"
+        where = entry_place(path, text, index)
         if not isinstance(entry, dict):
             raise SizingError(f"{where}: {entry!r} is not a table of cell values")
         name = entry.get("name")
@@ -253,8 +258,7 @@ def main(sizing: str, out: str):
     # DRAW EVERY CELL BEFORE ANY FILE IS WRITTEN
     drawn = []
     for index, (kind, params) in enumerate(cells):
-        line = line_of(text, index)
-        where = f"{sizing_path}:{line}" if line else f"{sizing_path}: cell entry {index + 1}"
+        where = entry_place(sizing_path, text, index)
         try:
             drawn.append((kind, params, draw_cell(kind, params)))
         except (ValueError, RuntimeError) as err:
