@@ -333,6 +333,11 @@ from 6.50 to 6.28 dB and IIP3 from -4.61 to -4.85 dBm. A point that met NF would
 1.7 dB (Trade), against NF's miss of 0.78 dB here. ``designs/lna.toml`` holds the values, and the LNA
 datasheet (draft) the figures per corner and the bias point.
 
+The kept sizing has no added base capacitor Cg. Its input match closes with Lin and Q1's own base
+capacitance (the S11 rows below). The first LNA schematic carried a Cg of about 9 fF, and of the
+trade's variants only attempt B2 carries one. What a Cg would give at this point was therefore not
+measured. ``xschem/lna/make_lna.py`` draws Cg whenever the sizing file holds a ``cg`` entry.
+
 ==============  ===========================================  =========================================
 element         drawn                                        value
 ==============  ===========================================  =========================================
