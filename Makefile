@@ -78,7 +78,9 @@ build/extracted/.done: build/cells/primitives.areas.csv models/inductor.lib
 # The sheets and testbenches are committed; a newer sizing file or generator writes them again,
 # and tests/test_lna_schematic.py and tests/test_lna_benches.py hold them to their generators.
 XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory'
-LNA_SHEETS := xschem/lna/lna.sch xschem/lna/buffer_follower.sch
+# The buffer sub-block is the one designs/lna.toml names, and make_lna.py refuses any other value.
+LNA_BUFFER := $(shell python3 -c 'import sys, tomllib; print(tomllib.load(open(sys.argv[1], "rb")).get("buffer", ""))' designs/lna.toml 2>/dev/null)
+LNA_SHEETS := xschem/lna/lna.sch xschem/lna/buffer_$(LNA_BUFFER).sch
 LNA_SMALL_SIGNAL := xschem/lna/tb_op.sch xschem/lna/tb_sp.sch xschem/lna/tb_noise.sch xschem/lna/tb_op_inner.sch
 LNA_STABILITY := xschem/lna/tb_stability.sch xschem/lna/tb_startup.sch
 LNA_IP3 := xschem/lna/tb_ip3.sch
@@ -102,6 +104,8 @@ build/lna/lna.spice: $(LNA_SHEETS) $(wildcard xschem/lna/*.sym xschem/symbols/*.
 	@mkdir -p $(@D) $(HOME)/.xschem
 	$(XSCHEM) --tcl 'set top_is_subckt 1' -o $(@D) $<
 	@grep -q '^.subckt lna IN OUT VDD VSS$$' $@ || { echo "$@: xschem wrote no lna subcircuit"; rm -f $@; exit 1; }
+	@grep -q '^.subckt buffer_$(LNA_BUFFER) IN OUT VDD VSS$$' $@ || \
+	  { echo "$@: xschem wrote no buffer_$(LNA_BUFFER) subcircuit"; rm -f $@; exit 1; }
 
 # xschem copies the block into each bench netlist, so a change of the block netlists the benches again
 build/lna/benches/%.spice: xschem/lna/%.sch build/lna/lna.spice | setup

@@ -17,10 +17,14 @@ NOISE_SWEEP = "lin 81 2e9 10e9"
 SIZING = HERE.parent.parent / "designs" / "lna.toml"
 
 
+def sizing() -> dict:
+    return tomllib.loads(SIZING.read_text())
+
+
 def hbt_devices(key: str, buffer: bool = False) -> tuple:
     """The HBTs of one sizing entry, as ngspice names the model device inside each kit npn13G2;
     the first keeps the bare name and the others take B, C and on."""
-    design = tomllib.loads(SIZING.read_text())
+    design = sizing()
     devices = (design[design["buffer"]] if buffer else design)[key].get("devices", 1)
     names = [f"x{key}"] + [f"x{key}{chr(ord('a') + k)}" for k in range(1, devices)]
     return tuple(f"q.x1.{'xbuf.' if buffer else ''}{name}.qnpn13g2" for name in names)
@@ -30,7 +34,9 @@ def total_current(devices) -> str:
     return "(" + " + ".join(f"@{device}[ic]" for device in devices) + ")"
 
 
-MIRROR_DEVICES = hbt_devices("q3", buffer=True)  # the follower's HBTs carry the mirror's output
+def mirror_devices() -> tuple:
+    """The buffer's Q3 devices, whose collector currents the op bench adds up as i_mirror_ua."""
+    return hbt_devices("q3", buffer=True)
 
 
 def bench(title):
@@ -56,7 +62,7 @@ def op_bench():
     sheet.code("NGSPICE", control([
         "op",
         "let idd_ma = -i(vdd) * 1e3",
-        f"let i_mirror_ua = {total_current(hbt_devices('q3', buffer=True))} * 1e6",
+        f"let i_mirror_ua = {total_current(mirror_devices())} * 1e6",
         "print idd_ma",
         "print i_mirror_ua",
     ]), 0, 300)
@@ -68,24 +74,55 @@ def inner_bench():
     sheet = bench("LNA inner operating point, for the datasheet; run with --schematic only")
     sheet.device("devices/res.sym", "RIN", {"P": "in", "M": "0"}, -200, 100, value=PORT_OHM)
     sheet.device("devices/res.sym", "ROUT", {"P": "out", "M": "0"}, 200, 100, value=PORT_OHM)
-    figures = [f"let {name} = {value}" for name, value in INNER]
-    sheet.code("NGSPICE", control(["op", *figures, *(f"print {name}" for name, _ in INNER)]), 0, 300)
+    inner = inner_figures()
+    figures = [f"let {name} = {value}" for name, value in inner]
+    sheet.code("NGSPICE", control(["op", *figures, *(f"print {name}" for name, _ in inner)]), 0, 300)
     return sheet
 
 
+# INNER FIGURES
 # name, expression; collector currents in mA, voltages in V
-INNER = (
-    ("ic1_ma", "@q.x1.xq1.qnpn13g2[ic] * 1e3"),
-    ("vce1_v", "v(x1.c1) - v(x1.e1)"),
-    ("ic2_ma", total_current(hbt_devices("q2")) + " * 1e3"),
-    ("vce2_v", "v(x1.c2) - v(x1.e2)"),
-    ("ib2_ma", "@q.x1.xqb2.qnpn13g2[ic] * 1e3"),
-    ("ic3_ma", total_current(MIRROR_DEVICES) + " * 1e3"),
-    ("vce3_v", "v(vdd) - v(x1.xbuf.e3)"),
-    ("sink_headroom_v", "v(x1.xbuf.e3)"),
-    ("sink_gate_v", "v(x1.xbuf.g3)"),
-    ("iref_ma", "@n.x1.xbuf.xmr.nsg13_lv_nmos[ids] * 1e3"),  # the sink mirror's reference branch
-)
+
+def follower_figures(values: dict) -> tuple:
+    return (
+        ("vce3_v", "v(vdd) - v(x1.xbuf.e3)"),
+        ("sink_headroom_v", "v(x1.xbuf.e3)"),
+        ("sink_gate_v", "v(x1.xbuf.g3)"),
+        ("iref_ma", "@n.x1.xbuf.xmr.nsg13_lv_nmos[ids] * 1e3"),  # the sink mirror's reference branch
+    )
+
+
+def common_emitter_figures(values: dict) -> tuple:
+    emitter = " - v(x1.xbuf.e3)" if "re3" in values else ""
+    return (
+        ("vce3_v", f"v(x1.xbuf.c3){emitter}"),
+        ("iref_ma", "@q.x1.xbuf.xqr3.qnpn13g2[ic] * 1e3"),  # Q3's reference diode
+    )
+
+
+BUFFER_FIGURES = {"follower": follower_figures, "common_emitter": common_emitter_figures}
+
+
+def inner_figures() -> tuple:
+    """The figures of op_inner for the buffer that the sizing file draws."""
+    design = sizing()
+    buffer = design.get("buffer")
+    if buffer not in BUFFER_FIGURES:
+        raise ValueError(f"{SIZING}: buffer = {buffer!r}, expected one of {', '.join(BUFFER_FIGURES)}")
+    stages = (
+        ("ic1_ma", "@q.x1.xq1.qnpn13g2[ic] * 1e3"),
+        ("vce1_v", "v(x1.c1) - v(x1.e1)"),
+        ("ic2_ma", total_current(hbt_devices("q2")) + " * 1e3"),
+        ("vce2_v", "v(x1.c2) - v(x1.e2)"),
+        ("ib2_ma", "@q.x1.xqb2.qnpn13g2[ic] * 1e3"),
+        ("ic3_ma", total_current(mirror_devices()) + " * 1e3"),
+    )
+    return stages + BUFFER_FIGURES[buffer](design[buffer])
+
+
+# of the sizing file as it stands
+INNER = inner_figures()
+MIRROR_DEVICES = mirror_devices()
 
 
 # S-PARAMETERS
