@@ -28,15 +28,16 @@ First review
      - ``tests/test_equations.py::test_coupled_model_against_kit_tt`` compares the coupled model of
        the equation study with a kit operating point at tt. In the LNA, RE1 is in the loop, and
        ``tests/test_lna_benches.py::test_q1_current_against_its_bias_relation`` holds
-       IC1 = (VDD - VBE1) / (R1 + RE1) to the ``op_inner`` bench (0.599 against 0.598 mA at tt), with
-       R1 doubled moving it by more than 40%. Figures in the LNA sizing note (Supply current).
+       IC1 = (VDD - VBE1) / (R1 + RE1) to the ``op_inner`` bench at tt, with R1 doubled moving it by
+       more than 40%. The figures are in the LNA sizing note (Supply current).
    * - 2
      - Q2 sized by emitter ratio alone ignores IC2 Re2 = VT ln(n IC1 / IC2) and lands at 2.27 mA
      - serious
      - Size n from that relation or make the degeneration RF-only.
-     - ``tests/test_lna_benches.py`` holds IC2 of the ``op_inner`` bench to the relation with RE2
-       and REB2 (3.38 mA against 3.18 mA by hand at tt). The sizing sets IC2 from that relation, and
-       the current split per corner is in the LNA sizing note (Supply current).
+     - ``tests/test_lna_benches.py::test_q2_current_against_its_bias_relation`` holds IC2 of the
+       ``op_inner`` bench at tt to the relation with RE2 and REB2, solved by hand, and shows the hand
+       value move with n. The sizing sets IC2 from that relation, and the current split per corner
+       is in the LNA sizing note (Supply current).
    * - 3
      - the IIP3 budget leaves out Q1, whose VBE is the input voltage
      - serious
@@ -74,7 +75,9 @@ First review
        ``tests/test_lna_benches.py::test_pad_nf_refers_the_source_to_290_kelvin`` holds a matched
        3 dB pad at 85 C and at -40 C to 1 + (L - 1) T / T0, and
        ``test_lna_nf_matches_sp_noise_at_290_kelvin`` holds the LNA's noise figure to that of
-       ngspice's ``sp`` noise at 290 K.
+       ngspice's ``sp`` noise at 290 K. Whether a resistor's ``temp=`` or ``dtemp=`` would hold its
+       noise at 290 K was not tested. The bench needs neither, because its two 50 ohm resistors are
+       noiseless (``noisy=0``).
    * - 7
      - no bench sees instability of the follower with its base inductor
      - serious
@@ -82,9 +85,11 @@ First review
      - The ``stability`` bench prints mu from 0.1 to 50 GHz and kicks the buffer's base and Q1's
        collector with both ports terminated, and project rows hold the ringing left after 5 ns.
        ``tests/test_lna_stability.py`` holds mu of a pad and of a negative-resistance two-port to
-       hand values, and the kick flags a follower without snubber (``tests/cases/lna/``) that
-       oscillates near 22 GHz while it passes the snubbed one. The ``startup`` bench ramps the
-       supply and is item 20.
+       hand values. At tt and fast_cold the kick flags ``tests/cases/lna/follower_unstable.spice``
+       and its mu falls below 1. That case is a follower with an ideal 1.8 nH base inductor and no
+       base stopper or snubber, and its NMOS sink is doubled to 260 um. ``follower_stable.spice``,
+       the same circuit with the snubber, passes the kick and mu rows at all three corners. The
+       ``startup`` bench ramps the supply and is item 20.
    * - 8
      - LVS does not compare an inductor's turns
      - serious
@@ -102,10 +107,13 @@ First review
      - signoff benches read ports and labelled nets only, and inner points go in a ``--schematic``
        deck.
      - The benches in ``benches/primitives/`` read ports only and run on the extracted netlists in
-       ``signoff run signoff/primitives.toml``. The LNA ``op`` bench reads the VDD source and one
-       npn13G2 drawn as one device, and the inner operating points are in the ``op_inner`` bench,
-       which no row reads and which is run with ``signoff sim signoff/lna.toml op_inner
-       --schematic``. Its run on extracted netlists waits for the LNA layout.
+       ``signoff run signoff/primitives.toml``. The LNA ``op`` bench reads the VDD source and, for
+       ``i_mirror_ua``, Q3 by device name. Since the LNA sizing, Q3 is two npn13G2 of 6 emitters
+       inside the buffer sub-block, and signoff keeps the name for probes only of an npn13G2 drawn
+       as one device. No run shows that this probe survives extraction, and the item stays open for
+       the LNA layout (``madfeed:lna:op_mirror_probe`` in ``signoff/pending``). The other inner
+       operating points are in the ``op_inner`` bench, which no row reads and which is run with
+       ``signoff sim signoff/lna.toml op_inner --schematic``.
    * - 10
      - the ``r1_scaled`` factor taken with gm held fixed never crosses -10 dB upward
      - minor
@@ -145,8 +153,9 @@ First review
      - S11 and S22 meet their negative maxima only by being negative
      - minor
      - Confirm with ``signoff sim`` on the first ``sp`` bench whether ``as_printed`` is needed.
-     - ``signoff sim signoff/lna.toml sp --schematic`` without ``as_printed`` judges S11 of
-       -13.7 dB at tt as met against -10 dB, so the ``sp`` bench needs no ``as_printed``.
+     - The ``sp`` bench lists no ``as_printed``, and the run of the LNA datasheet draft (Figures on
+       the schematic) judges both S11 rows as met against their negative maxima. The bench therefore
+       needs none.
 
 Second review
 -------------
@@ -166,13 +175,15 @@ Second review
      - serious
      - A lead-inductance parameter on the inductor subcircuit, filled by ``madfeed/extract.py`` from
        the drawn leads, with an estimate in the sizing.
-     - The model's ``lroute`` parameter and its extraction from the drawn route, with the return
-       through a ground plane below it: ``tests/test_extract.py::test_route_inductance_is_the_sum_of_the_drawn_route``,
+     - Built are the model's ``lroute`` parameter, its reading from the drawn route by the
+       extraction, with the return through a ground plane below it, and the planned route that the
+       LNA schematic carries on each spiral. The tests are
+       ``tests/test_extract.py::test_route_inductance_is_the_sum_of_the_drawn_route``,
        ``test_route_over_a_ground_plane_returns_through_it`` and
-       ``test_schematic_and_extraction_carry_the_same_route``. The LNA sizing's use of it is not
-       built yet (the ``madfeed:lna`` rows of ``signoff/pending``). The sizing's spirals carry the
-       planned route's inductance (15.6 pH on Lin and Lf), and the trade's route variants show its
-       effect (LNA sizing note, Route inductance).
+       ``test_schematic_and_extraction_carry_the_same_route``, and the planned values and the
+       trade's route variants are in the LNA sizing note (Route inductance). Because no LNA layout
+       exists, the comparison of the schematic's planned route with the extracted route of the block
+       is open (``madfeed:lna:route_inductance`` in ``signoff/pending``).
    * - 2
      - with a wide tone spacing the source terminates the beat, and IIP3 can pass at 1 GHz spacing
        and fail for close tones
@@ -219,17 +230,18 @@ Review of the changed plan
      - serious
      - The follower's current is set by an NMOS sink, its base bias leaves that sink headroom, and
        every spiral in sizing is the project's model.
-     - ``designs/lna.toml`` sinks the follower by an NMOS mirror with 0.31 V or more of headroom at
-       every corner (``signoff sim signoff/lna.toml op_inner --schematic``), and every spiral of
-       ``xschem/lna/lna.sch`` is the project's ``inductor`` model (LNA sizing note).
+     - ``designs/lna.toml`` sinks the follower by an NMOS mirror, whose headroom at each corner is
+       given in the LNA datasheet draft (Bias point, from ``signoff sim signoff/lna.toml op_inner
+       --schematic``). Every spiral of ``xschem/lna/lna.sch`` is the project's ``inductor`` model
+       (LNA sizing note).
    * - 17
      - the spiral keep-outs alone fill the 0.16 mm2 area row
      - serious
      - An area budget spiral by spiral before a lever is chosen.
      - ``study/lna/area.py`` tables every spiral from the model with its keep-out, and the LNA sizing
-       note (Core area and spirals) gives the budget before any spiral lever (0.096 mm2 of 0.16 mm2
-       at the kept sizing). ``tests/test_lna_study_tools.py`` holds each keep-out to the square of the
-       outer diameter plus 60 um.
+       note (Core area and spirals) gives the budget before any spiral lever, with its total at the
+       kept sizing. ``tests/test_lna_study_tools.py`` holds each keep-out to the square of the outer
+       diameter plus 60 um.
    * - 18
      - Lf as a trace is a short in LVS, its turns fault can open the loop, and the schematic simulates
        the route 0.1 nH short
@@ -276,7 +288,7 @@ Review of the changed plan
      - minor
      - Derive the correction from turns-alone sums and add the feeds once.
      - The thickness term is derived from the rectangle's geometric mean distance over the turns alone
-       and the feeds are a term of their own (Primitive datasheet, Inductor model), held by
+       and the feeds are a separate term (Primitive datasheet, Inductor model), held by
        ``tests/test_inductor_model.py::test_thickness_term_by_hand`` and
        ``test_feeds_against_a_filament_sum``.
 
@@ -309,26 +321,27 @@ Review of the buffer choice
        model.
      - The trade's ``common_emitter_grounded_reference`` variant draws it so (CC3 from Q2's collector
        to Lg, RBQ3 from the reference diode QR3 to Q3's base, no emitter resistors), except that QR3 is
-       fed by RR3 from VDD rather than by a mirror. ``study/lna/ip3_model.py
-       --netlist --sizing`` on its netlist sees 1.4 kohm at Q3's base at 10 MHz and reads -13.95 dBm
-       at slow_hot against -13.89 dBm from the ``ip3`` bench. The variant's figures are in the LNA
-       sizing note (The buffer). ``common_emitter_grounded``, which drops only RE3, shows why the
-       diode's emitter resistor must go with it (55 mA at fast_cold).
+       fed by RR3 from VDD rather than by a mirror. ``study/lna/ip3_model.py --netlist --sizing``
+       on its netlist sees 1.4 kohm at Q3's base at 10 MHz, and its IIP3 against that of the
+       ``ip3`` bench is in the LNA sizing note (The buffer) with the variant's figures.
+       ``common_emitter_grounded``, which drops only RE3, shows by its supply current at fast_cold
+       (same section) why the diode's emitter resistor must go with it.
    * - 25
      - the area figures for spiral levers were low
      - serious
      - Every spiral tabled from the model, and at most one spiral lever with the common-emitter
        buffer.
      - ``study/lna/area.py`` tables each spiral of a sizing from the model, and the trade records the
-       area of every variant (0.096 mm2 with the follower, 0.133 mm2 with the common-emitter buffer's
-       L3, 0.115 mm2 with a Q2 degeneration spiral). LNA sizing note (Core area and spirals).
+       area of every variant (``make trade``). The LNA sizing note gives the area with the follower
+       and what the common-emitter buffer's L3 and a Q2 degeneration spiral add (Core area and
+       spirals, The buffer).
    * - 26
      - L3 alone gives no output match
      - minor
      - R3 and S22 on the trade plot.
      - The trade plot prints S22 beside every point, and the ``common_emitter_r3_down``, ``_r3_up``,
-       ``_no_r3`` and ``_series_r3`` variants move R3 (S22 from -0.6 dB with L3 alone to -7.3 dB with
-       R3 scaled 0.7, where S21 falls to 10.0 dB). LNA sizing note (Stretch rows).
+       ``_no_r3`` and ``_series_r3`` variants move R3. The S22 and S21 they reach are in the LNA
+       sizing note (Stretch rows).
    * - 27
      - the out-of-reach path never reached a release
      - serious

@@ -74,7 +74,7 @@ bar is taken round the left end on Metal3 and Metal4 to the reference drain. Dum
 and drains are tied to ``VSS``. Sources and drains go down on Metal2 to Metal3 buses. A contacted
 ring ties the body and is joined to the ``VSS`` bus.
 
-Under 0.3 um the PCell widens Activ at the contacts only, so its gates end short of the bar, and the
+Under 0.3 um the PCell widens Activ at the contacts only and its gates end short of the bar. The
 cell draws each gate up to it (Gat.b fired there before). A source or drain strip over such a short
 Activ is lengthened down to the least Metal1 area of M1.d. The bar of a dummy with one finger of
 0.13 um is widened to hold a contact.
@@ -127,10 +127,11 @@ Guard ring (``guard_ring``)
 
 A closed ring of Activ, pSD, Cont and Metal1 around an inner box of ``width`` by ``height``, of ring
 width ``ring`` (0.3 to 10 um) with ``rows`` contact rows. The same drawing function is the ring of the
-HBT arrays and mirrors. Past four rows the contacts along each side stand 0.2 um apart (Cnt.b1), and
-across the ring they keep 0.18 um, so ``ring`` needs the same width for any number of rows. A top or
-bottom side too short for a contact clear of the corners is tied through the corners, and the pSD
-hole of a ring around a box too small for the least enclosed area of pSD.l is left filled.
+HBT arrays and mirrors. Past four rows the contacts along each side stand 0.2 um apart (Cnt.b1).
+Across the ring they keep 0.18 um, and the width that ``ring`` needs follows the same formula for
+any number of rows. A top or bottom side too short for a contact clear of the corners is tied
+through the corners, and the pSD hole of a ring around a box too small for the least enclosed area
+of pSD.l is left filled.
 
 .. list-table::
    :header-rows: 1
@@ -278,10 +279,12 @@ Inductor (``inductor``)
 The kit's inductor2 PCell draws the octagonal spiral on TopMetal2 with its IND keep-out. The PCell
 brings its feeds out on TopMetal1 from two turns up and on TopMetal2 for one turn. The cell ends
 each feed in a 2 um TopMetal2 stub below the keep-out, joined by a TopVia2 array where the feed is
-TopMetal1, so the ``LA`` and ``LB`` pins lie on TopMetal2 for every turn count and a block's route
-stays the same when the turns change. ``ring = true`` adds a grounded
-substrate ring 1 um outside the keep-out with one 2 um cut at the top, to avoid a shorted turn.
-Without a ring, a small contacted tie at the lower left holds the ``VSS`` pin.
+TopMetal1. The ``LA`` and ``LB`` pins therefore lie on TopMetal2 at the same y for every turn count.
+Their x follows the PCell's feed spacing, which is w + s between the pin centres for one and two
+turns (7.1 um in the library) and 30.15 um for the three turns of ``ind_1n5``. A block's route
+keeps its layer when the turns change, but it must follow the pins in x. ``ring = true`` adds a
+grounded substrate ring 1 um outside the keep-out with one 2 um cut at the top, to avoid a shorted
+turn. Without a ring, a small contacted tie at the lower left holds the ``VSS`` pin.
 
 .. list-table::
    :header-rows: 1
@@ -329,9 +332,10 @@ Without a ring, a small contacted tie at the lower left holds the ``VSS`` pin.
      - Metal1
      - the spiral's substrate terminal, on the ring or on the tie
 
-The netlist line is the kit LVS deck's three-terminal device,
-``XL1 LA LB VSS inductor w=5e-6 s=2.1e-6 d=63.5e-6 nr_r=2 lroute=3.306e-13``. ``lroute`` is the
-series inductance of the route between the spiral and its circuit, here the two stubs.
+The netlist line is the kit LVS deck's three-terminal device with one parameter added,
+``XL1 LA LB VSS inductor w=W s=S d=D nr_r=TURNS lroute=LROUTE`` in metres and henries.
+``lroute`` is the series inductance of the route between the spiral and its circuit, here the two
+stubs, and the second table under Extraction gives it for each library spiral.
 ``models/inductor.lib`` (written by ``python -m madfeed.inductor_model``) is its model.
 
 Inductor model
@@ -341,7 +345,7 @@ The model is a pi network. Its series branch holds the DC inductance of the draw
 resistance and a two-cell skin ladder, and each end has an oxide capacitance in series with the
 substrate. The route's inductance sits outside the network, half at each end. Every element value
 is a ``.param`` expression of ``w``, ``s``, ``d``, ``nr_r`` and ``lroute``, generated from the Python
-model, so the schematic and the extracted netlist use the same lines.
+model. The schematic and the extracted netlist therefore use the same lines.
 
 .. list-table::
    :header-rows: 1
@@ -397,18 +401,19 @@ inclined filaments. ``tests/test_partial_inductance.py`` holds it against Grover
 square-loop and ring formulas, a numerical Neumann integral at 45 degrees, and a sum run outside
 the project. ``tests/test_inductor_model.py::test_model_meets_the_sum_of_the_drawn_metal`` holds
 the model's series inductance at 1 GHz within 3% of the sum for the library spirals and nine more
-sizes of one to five turns and w of 5 to 20 um. Its run prints the library spirals at -0.04% to
-+1.20% and the others at -0.25% to +0.94%.
+sizes of one to five turns and w of 5 to 20 um. The deviations from the sum that its run prints for
+the library spirals and for the other sizes are FIGURE-FROM-ISSUE-10.
 
-The skin ladder adds the plate's internal inductance at DC (about 30 pH for ``ind_0n5``) and sheds
-it with frequency, so the series inductance of the library spirals moves by less than 1% from 0.1
-to 10 GHz. Rac/Rdc stays within 1% of 1 below 0.93 GHz, where the skin depth is the 3 um of
-TopMetal2. A filament solution of the turns of ``ind_0n5`` with 12 by 6 filaments
+The skin ladder adds the plate's internal inductance at DC (the second table under Extraction) and
+sheds it with frequency. From 0.1 to 10 GHz the series inductance of the library spirals moves by
+FIGURE-FROM-ISSUE-10. Rac/Rdc stays within 1% of 1 below 0.93 GHz, where the skin depth is the
+3 um of TopMetal2. A filament solution of the turns of ``ind_0n5`` with 12 by 6 filaments
 (``.venv/bin/python study/inductor/skin.py build/gds/ind_0n5.gds``) gives Rac/Rdc of 1.23 at
 5 GHz and 1.54 at 10 GHz, against 1.15 and 1.51 from the plate formula. The same solution gives
 1.16 at 5 GHz for a lone 5 um TopMetal2 strip and 1.70 for a 40 um one, whose current crowds to its
-edges. The model does not follow that crowding, and the Q of spirals much wider than 5 um reads
-high.
+edges. The model does not follow that crowding. It reads the resistance of the 5 um turns of
+``ind_0n5`` at 5 GHz about 6.5% low (1.15 against 1.23 times their DC resistance), and the Q of that
+spiral high with it. The error grows with the turn width.
 
 The first model took Rac/Rdc from a skin on the two faces with an exponential fall, which gives
 1.69 at 5 GHz and does not tend to 1 at low frequency. Against it the plate formula lowers the
@@ -422,18 +427,21 @@ Because Magic cannot extract a spiral, ``madfeed/extract.py`` writes the netlist
 for signoff. It cuts the spiral out along its IND marker, measures w, s, d and the turns from the
 TopMetal2 inside the marker, extracts the rest with Magic (klayout-pex where Magic or its tech file
 is missing), and writes the ``inductor`` line with ``shunt=0`` beside the model's shunt network as
-explicit capacitors and resistors.
+explicit capacitors and resistors. ``tests/test_extract.py::test_extracted_equals_schematic_in_ac``
+shows this form equal to the full model within 3% in impedance at 2 and 10 GHz.
 
 It also fills ``lroute``. The route of each terminal is the TopMetal2 that leaves the marker at
 the feed, read as Manhattan bars from the marker edge (or from the stub where the feed is
 TopMetal1) to its far end. The two routes are summed as one path, the LA route walked towards the
-spiral and the LB route away from it, so their mutual inductance enters with its sign. Where the
+spiral and the LB route away from it. Their mutual inductance then enters with its sign. Where the
 VSS net covers half of a route's footprint on a lower metal, the current returns through the
 highest such metal, taken as an ideal plane by the route's image. A route that branches or jogs
 stops the extraction with its position. 150 um of 5 um TopMetal2 gives 124 pH alone and 72 pH over
-a Metal1 plane (``tests/test_partial_inductance.py::test_route_alone_and_over_a_plane``). ``tests/test_extract.py`` shows this form equal to the full model
-within 3% in impedance at 2 and 10 GHz. Magic's capacitance of the uncut cell counts the spiral's
-metal, and our netlists hold the following against it.
+a Metal1 plane (``tests/test_partial_inductance.py::test_route_alone_and_over_a_plane``).
+
+Magic's capacitance of the uncut cell counts the spiral's metal, and our netlists hold the first
+table below against it. The second table gives the route that the extraction fills in and the
+model's figures at DC.
 
 .. include:: primitives_spirals.rst
 
@@ -450,7 +458,8 @@ enlargement in a layout.
 
 Spiral figures come from ``benches/primitives/inductor_ac.sp`` (LB and the substrate grounded, L and
 Q from the one-port impedance). The model has no process corners, and the three corners read the
-same. The 2 by 2 TopVia2 arrays of ``ind_0n5`` carry 1.1 ohm of its 2.6 ohm at DC.
+same. The 2 by 2 TopVia2 arrays carry a large part of the DC resistance of the spirals of two
+and three turns (the second table under Extraction).
 
 Parameter classes
 -----------------
@@ -513,21 +522,21 @@ C = 1.5 fF/um2 w l + 0.04 fF/um 2 (w + l). The test allows 1% on resistance and 
 .. include:: primitives_passives.rst
 
 The extracted arrays read higher than the schematic by the wiring capacitance between the plates
-that Magic extracts (5.1 fF in mim_1p).
+that Magic extracts, which is the difference of the last two columns.
 
 Range sweep
 -----------
 
 Every size that a parameter class accepts must draw a cell that is clean alone on the kit's deck,
-matches its own netlist with device sizes, and has its pins on their tracks.
+matches its netlist with device sizes, and has its pins on their tracks.
 ``tests/cases/sweep/sweep.toml`` holds the range corners that show it. Each parameter stands at its
 least and greatest value with the others at their defaults, and then come the corners where
 parameters interact. These are the inductor's w with turns and d, the keep-out at 400 um, the
 mirror's narrow fingers with ``ng`` and ``dummies``, the rppd bends with ``ps``, and MIM rows and
 columns at the largest unit. ``make sweep`` builds the sweep into ``build/sweep``, and
 ``signoff/sweep.toml`` signs off every cell in it but the guard rings with DRC and LVS with device
-sizes. Density stays off, since no lone cell is a finished tile. A ring holds no device, which
-signoff's LVS refuses, so ``tests/test_sweep.py`` runs the sweep's rings through the kit's DRC deck
+sizes. Density stays off, since no lone cell is a finished tile. Because signoff's LVS refuses a
+ring that holds no device, ``tests/test_sweep.py`` runs the sweep's rings through the kit's DRC deck
 in one layout. The same test holds every pin of the sweep on its track.
 
 Where the kit cannot draw a size clean, the parameter class refuses it with the parameter, the value
@@ -540,26 +549,27 @@ The set at the limit is drawn in the sweep. The narrowed ranges are these:
 - inductor ``s`` on the 0.01 um grid for one and two turns (off grid)
 - MIM array of at most 174800 um2 of MIM (MIM.gR)
 
-The kit's deck as signoff runs it checks all cells of a run as one layout, so MIM.gR sums the MIM of
-every array in the sweep. The sweep's arrays hold 174760 um2 together, which is why its 16 columns
-of 75 um units are 67.7 um long. The array that takes the whole budget (16 by 16 units of 26.1 by
-26.15 um) is drawn by the test alone.
+The kit's deck as signoff runs it checks all cells of a run as one layout, and MIM.gR then sums the
+MIM of every array in the sweep. The sweep's arrays hold 174760 um2 together, which is why its 16
+columns of 75 um units are 67.7 um long. The array that takes the whole budget (16 by 16 units of
+26.1 by 26.15 um) is drawn by the test alone.
 
 The configuration's benches simulate seven range corners of the resistor strings and MIM arrays
 (``benches/sweep/passives.sp``) and hold them to the hand calculation above with the spread of the
 library's rows. Three rows hold the spirals at the edge of the no-fill size to 403.1 um across, the
 keep-out and the tie or ring beside it.
 
-A run of ``signoff run -j 3 signoff/sweep.toml`` on this sweep (84 cells and 6 rings) ends in
-SIGNOFF OPEN. DRC, LVS and extraction pass on all 84 cells, and the kit's deck finds the 6 rings
-clean. One row stands in ``signoff/pending``: ``mim_small_c``, where the plates between 256 units of
-2.4 um add 79 fF to the 2.31 pF of the devices, and the array reads 2.610 pF at slow_hot against at
-most 2.587 pF. The hand calculation counts the devices alone, and the row keeps that bound.
+The sweep was run as ``signoff run -j 3 signoff/sweep.toml`` (84 cells and 6 rings), and that run
+ended in SIGNOFF OPEN. DRC, LVS and extraction passed on all 84 cells, and the kit's deck found the
+6 rings clean. The one open row is ``sweep:spec:mim_small_c`` in ``signoff/pending``, whose reason
+gives the figures. The plates between 256 units of 2.4 um add their capacitance to that of the
+devices, and the array reads above its bound at slow_hot. The hand calculation counts the devices
+alone, and the row keeps that bound.
 
 An earlier run failed extraction of ``sw_ind_turns1`` (one turn, d = 60 um). The turns measure took
 the spiral's centre from its TopMetal2 box, which the feeds pull below the flat of a one-turn spiral
-under about 72 um, so it read w and d on a diagonal (7.08 and 54.85 um). It now takes the centre from
-the IND marker (``tests/test_turns_check.py::test_one_turn_spiral_is_measured_on_its_flat``).
+under about 72 um. It then read w and d on a diagonal (7.08 and 54.85 um). It now takes the centre
+from the IND marker (``tests/test_turns_check.py::test_one_turn_spiral_is_measured_on_its_flat``).
 
 Random draw
 ~~~~~~~~~~~

@@ -4,11 +4,15 @@ from pathlib import Path
 import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "scripts"))
-from datasheet import area_table, capacitance, corner_table, passive_tables, spiral_table  # noqa: E402
+from datasheet import (area_table, capacitance, corner_table, inductor_line,  # noqa: E402
+                       passive_tables, render, spiral_model_table, spiral_table)
 
+from madfeed import inductor_model  # noqa: E402
 from madfeed.primitives.mim_array import MimArrayParams  # noqa: E402
 from madfeed.primitives.resistor_string import ResistorStringParams  # noqa: E402
 
+ROOT = Path(__file__).resolve().parent.parent
+RUN_VALUES = ROOT / "tests/cases/datasheet/primitives_values.csv"
 HEAD = "row,where,value,unit,netlist\n"
 
 
@@ -52,6 +56,34 @@ def test_garbled_value_fails(tmp_path):
 def test_empty_file_fails(tmp_path):
     with pytest.raises(SystemExit, match="no corner figure"):
         corner_table(write(tmp_path / "values.csv", HEAD), "signoff/x.toml")
+
+
+@pytest.mark.parametrize("unit, value, shown", [
+    ("V", 0.84443806, "0.844"), ("%", -0.40953, "-0.41"), ("ohm", 125.0, "125.00"), ("pF", 8.827, "8.8270"),
+    ("nH", 0.30024, "0.300"), ("", 5.86019, "5.86")])
+def test_each_unit_has_its_decimals(tmp_path, unit, value, shown):
+    rows = "".join(f"x,{corner},{value},{unit},layout\n" for corner in ("tt", "slow_hot", "fast_cold"))
+    text = corner_table(write(tmp_path / "values.csv", HEAD + rows), "signoff/x.toml")
+    assert row_of(text, "x")[2:5] == [f"     - {shown}"] * 3
+
+
+def test_unit_without_decimals_fails(tmp_path):
+    rows = "".join(f"x,{corner},1.5,mA,layout\n" for corner in ("tt", "slow_hot", "fast_cold"))
+    with pytest.raises(SystemExit, match="row x is in 'mA', which has no number of decimals"):
+        corner_table(write(tmp_path / "values.csv", HEAD + rows), "signoff/x.toml")
+
+
+def test_unit_that_changes_between_corners_fails(tmp_path):
+    values = write(tmp_path / "values.csv", HEAD + "x,tt,0.5,nH,layout\nx,slow_hot,500,pH,layout\n"
+                   "x,fast_cold,0.5,nH,layout\n")
+    with pytest.raises(SystemExit, match="row x is in 'pH' here and in 'nH'"):
+        corner_table(values, "signoff/x.toml")
+
+
+def test_second_figure_at_one_corner_fails(tmp_path):
+    values = write(tmp_path / "values.csv", HEAD + "x,tt,0.5,nH,layout\nx,tt,0.6,nH,layout\n")
+    with pytest.raises(SystemExit, match="second figure at tt"):
+        corner_table(values, "signoff/x.toml")
 
 
 # LIBRARY SIZES
@@ -154,6 +186,43 @@ def test_spiral_table_garbled_value_fails(tmp_path):
         spiral_table(["l1"], build, tmp_path / "work", magic_of("ten"))
 
 
+def test_spiral_model_table(tmp_path):
+    build = spiral_build(tmp_path, OURS.replace("shunt=0", "lroute=3.306e-13 shunt=0"))
+    text = spiral_model_table(["l1"], build)
+    spiral = inductor_model.Spiral(5.0, 2.1, 60.0, 2)
+    r_dc = inductor_model.elements(spiral).r_dc
+    row = row_of(text, "l1")
+    assert row[1] == "     - 0.33"
+    assert row[3] == f"     - {r_dc:.2f}"
+    assert float(row[4].split()[-1]) == pytest.approx(4 * inductor_model.process().r_tv2 / 2 ** 2, abs=0.005)
+    assert f"``{build}/extracted/CELL.spice``" in text
+
+
+def test_spiral_without_route_fails(tmp_path):
+    build = spiral_build(tmp_path)
+    with pytest.raises(SystemExit, match="has no lroute"):
+        spiral_model_table(["l1"], build)
+
+
+@pytest.mark.parametrize("netlist, words", [
+    (OURS.replace("shunt=0", "lroute=3.3x shunt=0"), "cannot read '3.3x'"),
+    (OURS.replace("w=5e-6", "w=five").replace("shunt=0", "lroute=1e-13 shunt=0"),
+     "w = 'five' is not a number"),
+    (OURS.replace("XL1", "XR1").replace("inductor", "rppd"), "holds 0 inductor lines"),
+    (OURS.replace("Cw1 LA VSS 0.5f", "XL2 LA LB VSS inductor w=5e-6 s=2.1e-6 d=60e-6 nr_r=2 lroute=1e-13"),
+     "holds 2 inductor lines"),
+])
+def test_garbled_inductor_line_fails(tmp_path, netlist, words):
+    build = spiral_build(tmp_path, netlist)
+    with pytest.raises(SystemExit, match=words):
+        inductor_line(build / "extracted/l1.spice")
+
+
+def test_missing_inductor_netlist_fails(tmp_path):
+    with pytest.raises(SystemExit, match="not found"):
+        inductor_line(tmp_path / "l1.spice")
+
+
 def test_netlist_without_capacitor_fails(tmp_path):
     path = write(tmp_path / "l1.spice", ".subckt l1 LA LB VSS\nR1 LA LB 1\n.ends l1\n")
     with pytest.raises(SystemExit, match="holds no capacitor"):
@@ -197,3 +266,62 @@ def test_passive_tables_garbled_value_fails(tmp_path):
                    "layout\n")
     with pytest.raises(SystemExit, match="expected ohm"):
         passive_tables(CELLS, BENCH, values, "signoff/x.toml")
+
+
+# COMMITTED TABLES
+
+def committed_values(tmp_path, change=None) -> Path:
+    """The committed rows of the run, without the lines that state their origin."""
+    lines = RUN_VALUES.read_text().splitlines(keepends=True)
+    assert lines[0].startswith("# Copy of build/signoff/primitives/spec/values.csv"), "no origin stated"
+    text = "".join(line for line in lines if not line.startswith("#"))
+    return write(tmp_path / "values.csv", change(text) if change else text)
+
+
+def committed(name: str) -> str:
+    return (ROOT / "doc" / f"primitives_{name}.rst").read_text()
+
+
+def test_corner_table_is_that_of_the_run(tmp_path):
+    text = render("corners", "signoff/primitives.toml", values=committed_values(tmp_path))
+    assert text == committed("corners"), "write the table with make datasheet and copy its values.csv"
+
+
+def test_passive_tables_are_those_of_the_build_and_the_run(built, tmp_path, monkeypatch):
+    monkeypatch.chdir(ROOT)
+    text = render("passives", "signoff/primitives.toml", values=committed_values(tmp_path))
+    assert text == committed("passives"), "write the tables with make datasheet and copy its values.csv"
+
+
+def test_area_table_is_that_of_the_build(built, monkeypatch):
+    monkeypatch.chdir(ROOT)
+    assert render("areas") == committed("areas"), "write the table with make datasheet"
+
+
+def test_spiral_tables_are_those_of_the_build(built, tmp_path, monkeypatch):
+    monkeypatch.chdir(ROOT)
+    text = render("spirals", work=tmp_path / "magic")
+    assert text == committed("spirals"), "write the tables with make datasheet"
+
+
+def test_committed_tables_say_they_are_generated():
+    for name in ("corners", "areas", "spirals", "passives"):
+        assert committed(name).startswith(".. Generated by scripts/datasheet.py from "), name
+
+
+@pytest.mark.parametrize("change, words", [
+    (lambda text: text.replace("0.84443806564", "0.84443806564x", 1), "cannot read '0.84443806564x'"),
+    (lambda text: text.replace("mim_8p_c,slow_hot", "mim_8p_c,slow", 1),
+     "mim_8p_c has no figure at slow_hot"),
+    (lambda text: text.replace("row,where,value", "row,corner,value", 1), "has no column where"),
+    (lambda text: text.split("\n", 1)[0] + "\n", "no corner figure"),
+])
+def test_garbled_run_values_fail(tmp_path, change, words):
+    with pytest.raises(SystemExit, match=words):
+        render("corners", "signoff/primitives.toml", values=committed_values(tmp_path, change))
+
+
+def test_missing_run_values_fail(tmp_path, monkeypatch):
+    monkeypatch.chdir(tmp_path)
+    with pytest.raises(SystemExit, match="not found; run signoff on signoff/primitives.toml first"):
+        render("corners", "signoff/primitives.toml")

@@ -22,14 +22,14 @@ The layout checks are ours and run on every built cell beside signoff.
 | `make ring-check` | `madfeed.checks.ring` | substrate rings around HBTs, mirrors and spirals |
 
 `make digest` writes a geometry view of each library cell (polygons, area and bounding box by
-layer) to `tests/cases/digest/`, and `make param-tables` writes the parameter tables of
-the Primitive datasheet. Tests hold the build and the classes to them, so a change of geometry or of a
-range shows in review.
+layer) to `tests/cases/digest/`, and `make param-tables` writes the parameter tables of the
+Primitive datasheet. Because tests hold the build and the classes to them, a change of geometry or of
+a range shows in review.
 
 `make` also builds the range sweep (`tests/cases/sweep/sweep.toml`, every primitive at the corners
 of its accepted ranges) into `build/sweep/`, and `make test` signs it off with
 `signoff/sweep.toml`. `make random SEED=1 COUNT=20` draws a sizing file at random from the accepted
-ranges and runs it through DRC, LVS and extraction for review; CI does not run it (Primitive
+ranges and runs it through DRC, LVS and extraction for review. CI does not run it (Primitive
 datasheet, Range sweep).
 
 `make study` writes the figures of the equation study, the inductor model fit and the LNA budgets
@@ -37,6 +37,8 @@ datasheet, Range sweep).
 LNA through the benches at three corners (about 5 minutes a variant) and writes the NF against IIP3
 plot and its table into `build/study/lna/trade/`. `make datasheet` writes the generated tables of
 the Primitive datasheet from `build/` and the last signoff run of `signoff/primitives.toml`.
+`tests/test_datasheet.py` writes them again and compares. It reads the run's figures from a copy of
+its `values.csv` in `tests/cases/datasheet/`, which must be copied again with each new run.
 
 `.ci/run` installs the Debian tools it needs and calls `make test`. It passes with an empty HOME,
 because the Makefile points HOME and KLAYOUT_HOME into `build/home`.
@@ -63,8 +65,8 @@ kit in the environment is replaced with a note.
 
 The primitives draw in the project's Python (`.venv/bin/python`) as well as under `klayout -zz -r`.
 Where KLayout has not loaded the kit's SG13_dev PCells, the package loads them from the kit under
-`PDK_ROOT` itself. `make` puts the project on the path of `.venv/bin/python`, so `import madfeed` works
-from any folder. A `.venv` that is a link to the virtualenv of another checkout is left alone, and
+`PDK_ROOT` itself. `make` puts the project on the path of `.venv/bin/python`, which lets
+`import madfeed` work from any folder. A `.venv` that is a link to the virtualenv of another checkout is left alone, and
 there the package is imported from the project folder. Under KLayout, the project folder goes in
 `KLAYOUT_PYTHONPATH`.
 
@@ -108,7 +110,8 @@ item that signoff itself cannot judge, and the row names the project check that 
 | `designs/` | sizing files (TOML), the only place that holds element values |
 | `benches/primitives/` | ngspice decks of the primitives that signoff runs |
 | `benches/lna/` | post scripts of the LNA benches (the two-tone FFT and the ringing after a kick) |
-| `xschem/` | the schematic writer (`sheet.py`), the project's spiral symbol and `xschemrc`; `xschem/lna/` holds the LNA's generated sheets, its symbols and its testbenches with their generators |
+| `xschem/` | the schematic writer (`sheet.py`), the project's spiral symbol and `xschemrc` |
+| `xschem/lna/` | the LNA's generated sheets, its symbols and its testbenches with their generators |
 | `models/` | the generated inductor model library |
 | `study/` | the equation study of the input stage (`study/equations/`), the fit of the inductor model and its skin check (`study/inductor/`), and the LNA's budgets, IIP3 model and sizing trade with its variants (`study/lna/`) |
 | `signoff/` | configurations, locked limits, `pending` |
