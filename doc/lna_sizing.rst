@@ -26,7 +26,7 @@ Noise figure at 290 K
 
 ``study/lna/noise_budget.py`` runs the ``noise`` bench with one summary per point and splits F - 1 at
 2, 6 and 10 GHz by source. Each term is a source's output noise divided by the gain from the source
-and by 4 k T0 Rs, so the terms add up to F - 1. A nodal hand model (``study/lna/noise_model.py``),
+and by 4 k T0 Rs, and the terms add up to F - 1. A nodal hand model (``study/lna/noise_model.py``),
 built from the netlist's elements and the same operating point, gives each term beside it. The table
 is at slow_hot and 10 GHz, where NF is worst.
 
@@ -56,14 +56,14 @@ NF                                      6.28 dB   6.26 dB
 The hand model is within 0.02 dB of the simulation at every corner and frequency it was run at (tt
 and slow_hot at 2, 6 and 10 GHz). It places the thermal noise of each HBT's rbp across re, where
 ngspice 45 puts it. With rbp in place between the parasitic base and the collector, as the VBIC model
-draws it, the hand model gives 5.98 dB at slow_hot and 10 GHz, so the simulator reads about 0.3 dB
-pessimistic for this circuit. The rows are judged on the simulator's figure.
+draws it, the hand model gives 5.98 dB at slow_hot and 10 GHz. The simulator therefore reads about
+0.3 dB pessimistic for this circuit. The rows are judged on the simulator's figure.
 
 The budget explains the miss. The input stage is a matched stage with Lf tying Q1's collector to its
 base, so its voltage gain from the input node is about 0 dB (Q1 stage row of the gain budget below).
 Q2 and its resistors are therefore referred to the input through only the source divider, and the
 second stage holds 58% of F - 1 (Q2 1.05, RE2 0.49, R2 0.23, its bias 0.13). NF of 5.5 dB is F - 1 of
-2.55, so 0.70 must go, and the margin target of 5.3 dB needs 0.86. The second stage's share falls with
+2.55, which means 0.70 must go, and the margin target of 5.3 dB needs 0.86. The second stage's share falls with
 less RE2 or more Q2 current, and both cost IIP3 or current (IIP3 and Trade, below). Q1's own terms
 (RE1 and Q1, 0.89 together) fall with a larger RE1 only while S11 holds.
 
@@ -86,7 +86,7 @@ follower and Cout into 50 ohm    -2.2, -1.8, -1.8    -2.6, -2.2, -2.2    -2.0, -
 S21                              12.0, 12.1, 12.9    11.3, 10.8, 11.3    12.5, 13.2, 14.3
 ===============================  ==================  ==================  ==================
 
-Lg peaks the buffer's base against Q2's falling gain, so the least S21 lies mid-band at slow_hot. The
+Lg peaks the buffer's base against Q2's falling gain, and the least S21 lies mid-band at slow_hot. The
 ``sp`` bench reads 10.76 dB there against at least 10 dB, and the sizing holds 10.5 dB. CC2 of 1.85 pF
 costs 1.5 dB at 2 GHz, and a larger one costs area.
 
@@ -133,10 +133,10 @@ whole LNA, second-harmonic terms zeroed    -1.8
 Three points follow. The follower is the largest single contributor, because it sees the full output
 swing. The buffer and the front end, -1.8 and -0.4 dBm alone, combine to -4.5 dBm, close to the
 -4.2 dBm that in-phase addition of their products would give. The terms at the beat frequency set
-the figure (zeroing them gains 13 dB), so the bias impedances at 10 and 100 MHz matter as much as the
-RF ones. Q2's base sees about 550 ohm at the beat (RB2 with the bias diode), and holding it to ground
-there alone would raise IIP3 by 1.1 dB at 100 MHz spacing. RB2 scaled 0.8 gains only 0.1 dB, so
-that node is not held by a resistor change.
+the figure (zeroing them gains 13 dB), and the bias impedances at 10 and 100 MHz matter as much as
+the RF ones. Q2's base sees about 550 ohm at the beat (RB2 with the bias diode), and holding it to ground
+there alone would raise IIP3 by 1.1 dB at 100 MHz spacing. RB2 scaled 0.8 gains only 0.1 dB,
+because that node is not held by a resistor change.
 
 The model's resistor levers at tt (one resistor scaled, bias solved again) give the slope of each knob
 before any bench run:
@@ -235,15 +235,15 @@ QR3, fed by RR3 from VDD, through RBQ3 to Q3's base. We ran it in two forms.
   6 GHz rises to -8.1 dB at slow_hot, and IIP3 falls to -13.9 dBm at
   slow_hot. Giving the gain back by R2 (scaled 0.5 and 0.35) leaves IIP3 at -13.3 and -14.1 dBm and
   raises NF to 6.58 and 6.99 dB. The IIP3 model on this netlist reads -13.95 dBm at slow_hot against
-  -13.89 dBm from the bench, with the buffer alone nonlinear at -13.6 dBm, so the undegenerated Q3
-  sets the figure. The ``ip3`` bench did not read IIP3 at tt and fast_cold for these variants, because its
+  -13.89 dBm from the bench, with the buffer alone nonlinear at -13.6 dBm. The undegenerated Q3
+  therefore sets the figure. The ``ip3`` bench did not read IIP3 at tt and fast_cold for these variants, because its
   transient's small-signal gain differed from the ac gain by 0.011 to 0.043 dB, beyond its 0.01 dB.
 - ``common_emitter_grounded`` drops RE3 only. The diode, still degenerated, then mirrors into a bare
   Q3, and the current reaches 55 mA at fast_cold. It is kept in the trade as the reason for the
   form above.
 
-The follower keeps IIP3 above the limit and has the lower NF of the two forms that hold, so we keep
-it. Its weakness is S22, which the stretch rows take up below.
+We keep the follower, because it holds IIP3 above the limit and has the lower NF of the two forms
+that hold. Its weakness is S22, which the stretch rows take up below.
 
 =====================================  =======  ======  ======  ======  ======  =====  ======  ========
 variant                                NF sh    IIP3    S11     S21     IDD     mu     S22     area
@@ -314,13 +314,13 @@ off the fundamental and costs 2.4 dB of IIP3 and the input match. An inductive Q
 (``le2``) raises IIP3 by 1 dB but costs 0.24 dB of NF and 1.5 dB of S21, and with RE2 halved
 (``le2_re2_down``) it lands beside ``re2_down`` on the same line, at 0.02 mm2 more area.
 Neither bias impedance at the beat moves IIP3 by more than 0.3 dB at this sizing. The route
-variants show that legs from 0 to 100 um move NF by 0.05 dB and IIP3 by 0.14 dB, so the planned
-route is not a lever and the layout has that much room.
+variants show that legs from 0 to 100 um move NF by 0.05 dB and IIP3 by 0.14 dB. The planned
+route is therefore not a lever, and the layout has that much room.
 
 No variant reaches NF 5.5 dB with IIP3 above -5 dBm. The RE1 and Q1 levers have the gentlest
 slope (about 1 dB of IIP3 per dB of NF), but they run out of S11 first (``re1_up_small`` is already
 at -11.14 dB against the -11.5 dB held). The levers that keep S11 (RE2 and RB2) cost about 2.4 to
-2.7 dB of IIP3 per dB of NF, so taking the kept point to 5.5 dB would leave IIP3 between -6.7 and -7.0 dBm. The
+2.7 dB of IIP3 per dB of NF. Taking the kept point to 5.5 dB would leave IIP3 between -6.7 and -7.0 dBm. The
 NF-first attempt T2 (below) lies beyond that at 5.76 dB and -7.46 dBm. The trade plot is therefore
 the analysis that NF and IIP3 do not both close at 10 mA in this topology with the kit's devices.
 
@@ -479,8 +479,8 @@ IIP3 100 MHz, lower/upper (dBm)    not read        -13.89/-13.41   not read
 supply current (mA)                9.19            8.50            9.32
 =================================  ==============  ==============  ==============
 
-The row is defined in the locked limits file, so its ``out_of_reach`` records are added to the lock
-and not by the project. One line per attempt, fit for that list:
+The row is defined in the locked limits file. Its ``out_of_reach`` records are therefore added to the
+lock and not by the project. One line per attempt, fit for that list:
 
 - ``attempt A, follower re-sized on kit devices: NF 6.36 dB at slow_hot, IIP3 -5.40 dBm, S11 -12.32 dB, S21 10.75 dB, 9.44 mA``
 - ``attempt C, follower with Q2's diode toward PTAT: NF 6.19 dB at slow_hot, IIP3 -5.25 dBm, S11 -11.75 dB, S21 11.03 dB, 9.45 mA``
@@ -497,7 +497,7 @@ Stretch rows
 ------------
 
 S22 (at most -8 dB) is -1.92 dB at fast_cold with the follower. Its output resistance is about
-1/gm3, near 6 ohm at 4 to 5 mA, so OUT sees nearly a short. A series resistor near 40 ohm at OUT
+1/gm3, near 6 ohm at 4 to 5 mA, and OUT sees nearly a short. A series resistor near 40 ohm at OUT
 would bring S22 toward -8 dB, but by hand it would cut the voltage into 50 ohm by about 1.7 times
 (4.6 dB of S21), with 0.26 dB of S21 margin left. We did not run it. In the common-emitter buffer, R3 beside L3 moves S22 from -0.6 dB (L3 alone,
 where mu also falls to 0.86) to -7.3 dB (R3 scaled 0.7), where S21 falls to 10.0 dB and misses the

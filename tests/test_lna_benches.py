@@ -414,7 +414,7 @@ def lna_cell() -> str:
 
 
 def test_q1_current_against_its_bias_relation(netlists, tmp_path):
-    """Design review finding 1: Q1 is diode-connected through Lf, so IC1 = (VDD - VBE1) / (R1 + RE1)
+    """Q1 is diode-connected through Lf, so IC1 = (VDD - VBE1) / (R1 + RE1)
     less its base current. The hand value from the op's VBE1 and the two rppd resistances is within
     3% of the simulated IC1, and R1 of twice the value moves it by more than 40%."""
     probes = ["let vbe1_v = v(x1.b1) - v(x1.e1)", "let r1_ohm = @n.x1.xr1.nr1[r_dc]",
@@ -432,7 +432,7 @@ def test_q1_current_against_its_bias_relation(netlists, tmp_path):
 
 
 def test_q2_current_against_its_bias_relation(netlists, tmp_path):
-    """Design review finding 2: with RE2 carrying DC, IC2 RE2 = IREF REB2 + VT ln(n IREF / IC2) - IB2 RB2,
+    """With RE2 carrying DC, IC2 RE2 = IREF REB2 + VT ln(n IREF / IC2) - IB2 RB2,
     n being Q2's emitters over its diode's. IC2 solved from it by hand, with the op's resistances and
     currents, is within 10% of the simulated IC2; taking n off by 2 moves the hand value by about a
     quarter."""
