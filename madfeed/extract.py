@@ -6,6 +6,7 @@ import re
 import shutil
 import subprocess
 import sys
+from dataclasses import dataclass
 from pathlib import Path
 
 import klayout.db as kdb
@@ -19,7 +20,9 @@ ROOT = Path(__file__).resolve().parent.parent
 MAGICRC = "libs.tech/magic/ihp-sg13g2.magicrc"
 CUT_LAYERS = kit.METALS + kit.VIAS  # every layer of the spirals' wiring
 ROUTE_METAL = "TopMetal2"  # the layer of the spiral pins, on which a route is read
+ROUTE_VIA, BELOW_ROUTE = "TopVia2", "TopMetal1"
 PLANE_COVER = 0.5  # least share of a route's footprint over ground metal taken as its return plane
+OVERHANG = 0.5  # least BELOW_ROUTE beyond a via's route, in squares of its width, read as the route going on
 
 
 class ExtractError(RuntimeError):
@@ -128,7 +131,7 @@ def net_names(layout, top, probes: dict) -> dict:
 
 
 def cut_spirals(gds: Path, out: Path):
-    """Write GDS OUT without the spirals; return [(Spiral, LA net, LB net, route in H)]."""
+    """Write GDS OUT without the spirals; return [(Spiral, LA net, LB net, Route)]."""
     layout = kdb.Layout()
     try:
         layout.read(str(gds))
@@ -194,7 +197,7 @@ def cut_spirals(gds: Path, out: Path):
 
     # ROUTES
     routes = {n: route_inductance(layout, top, {side: (marker_of[n], probes[(n, side)])
-                                                for side in ("LA", "LB")})
+                                                for side in ("LA", "LB")}, n)
               for n, *_ in spirals}
 
     # NETS, UNLABELLED ONES NAMED ON THEIR LEAD STUBS
@@ -219,6 +222,35 @@ def cut_spirals(gds: Path, out: Path):
 
 # ROUTES
 
+@dataclass(frozen=True)
+class Return:
+    """Where the current of one terminal's route returns."""
+    plane: str | None  # metal taken as an ideal plane under the route
+    metal: str | None  # metal of the greatest VSS cover, the plane where there is one
+    cover: float  # share of the route's footprint over VSS on that metal
+
+    def text(self) -> str:
+        if self.plane is not None:
+            return f"over a {self.plane} plane (VSS under {100 * self.cover:.1f}%)"
+        if self.metal is None:
+            return "no return plane (no VSS metal under the route)"
+        return (f"no return plane (VSS under at most {100 * self.cover:.1f}%, on {self.metal}, "
+                f"{100 * PLANE_COVER:.0f}% needed)")
+
+
+@dataclass(frozen=True)
+class Route:
+    inductance: float  # H, the LA and LB routes in series
+    returns: dict  # LA and LB to their Return
+    coupled: bool  # summed as one path, with the mutual inductance of the two routes
+
+    def comment(self, instance: str) -> str:
+        """The SPICE comment line that states the return path beside the value."""
+        sides = "; ".join(f"{side} {self.returns[side].text()}" for side in ("LA", "LB"))
+        way = "taken as one path, with" if self.coupled else "summed apart, without"
+        return f"* {instance} lroute return: {sides}; the two routes {way} their mutual inductance"
+
+
 def outward(marker: kdb.Polygon, point: kdb.Point) -> tuple:
     """The unit direction out of the marker at a lead that crosses its edge."""
     box = marker.bbox()
@@ -229,8 +261,8 @@ def outward(marker: kdb.Polygon, point: kdb.Point) -> tuple:
     return (-1.0, 0.0) if point.x < box.left else (1.0, 0.0)
 
 
-def ground_plane(layout, top, footprint: kdb.Region):
-    """The highest metal under ROUTE_METAL whose VSS net covers PLANE_COVER of FOOTPRINT, or None."""
+def ground_plane(layout, top, footprint: kdb.Region) -> Return:
+    """The highest metal under ROUTE_METAL whose VSS net covers PLANE_COVER of FOOTPRINT."""
     l2n = kdb.LayoutToNetlist(kdb.RecursiveShapeIterator(layout, top, []))
     regions = {name: l2n.make_layer(kit.layer_index(layout, name), name) for name in CUT_LAYERS}
     for lower, via, upper in kit.connections():
@@ -244,19 +276,58 @@ def ground_plane(layout, top, footprint: kdb.Region):
             l2n.connect(regions[name], labels)
     l2n.extract_netlist()
     circuit = l2n.netlist().circuit_by_name(top.name)
-    net = circuit.net_by_name("VSS") if circuit is not None else None
-    if net is None:
-        return None
+
+    # Pieces of ground that the layout does not join are each a net of their own, every one
+    # labelled VSS, so all of them are taken.
+    nets = [net for net in circuit.each_net() if "VSS" in net.name.split(",")] if circuit is not None else []
     area = footprint.area()
+    if not nets or not area:
+        return Return(None, None, 0.0)
+    best = Return(None, None, 0.0)
     for metal in reversed(kit.METALS[:kit.METALS.index(ROUTE_METAL)]):
-        shapes = l2n.shapes_of_net(net, regions[metal], True)
-        if area and (shapes & footprint).area() >= PLANE_COVER * area:
-            return metal
-    return None
+        shapes = kdb.Region()
+        for net in nets:
+            shapes += l2n.shapes_of_net(net, regions[metal], True)
+        cover = (shapes.merged() & footprint).area() / area
+        if cover >= PLANE_COVER:
+            return Return(metal, metal, cover)
+        if cover > best.cover:
+            best = Return(None, metal, cover)
+    return best
 
 
-def route_inductance(layout, top, terminals: dict) -> float:
-    """Series inductance (H) of the routes from LA and LB on ROUTE_METAL, both in one path.
+def check_route_stays_on_its_metal(layout, top, route: kdb.Region, marker: kdb.Polygon, reach: float,
+                                   width: float, where: str):
+    """Fail where a route goes on past a ROUTE_VIA onto BELOW_ROUTE, which the sum does not read.
+
+    Metal under the route's own footprint, and the lead between the marker and REACH (um) out
+    of it, is allowed; so is less than OVERHANG squares of WIDTH (um) beyond it, a via's landing.
+    """
+    dbu = layout.dbu
+    vias = kit.region(layout, top, ROUTE_VIA).interacting(route)
+    if vias.is_empty():
+        return
+    lower = kit.region(layout, top, BELOW_ROUTE)
+    allowed = (route.sized(round(partial.TOUCH / dbu))
+               + kdb.Region(marker).sized(round((reach + partial.TOUCH) / dbu)))
+    for via in vias.each():
+        centre = via.bbox().center().to_dtype(dbu)
+        landing = lower.interacting(kdb.Region(via))
+        if landing.is_empty():
+            raise ExtractError(f"{where}: {ROUTE_VIA} at ({centre.x:.3f}, {centre.y:.3f}) um on the route "
+                               f"lands on no {BELOW_ROUTE}")
+        for piece in (landing - allowed).merged().each():
+            if piece.area() * dbu * dbu >= OVERHANG * width ** 2:
+                box = piece.bbox().to_dtype(dbu)
+                raise ExtractError(f"{where}: the route goes on past {ROUTE_VIA} at ({centre.x:.3f}, "
+                                   f"{centre.y:.3f}) um onto {BELOW_ROUTE} at {box}, which the route "
+                                   f"inductance does not count (it reads {ROUTE_METAL} only; allowed "
+                                   f"below {OVERHANG * width ** 2:.4g} um2 of {BELOW_ROUTE} beyond the "
+                                   f"route, a via's landing)")
+
+
+def route_inductance(layout, top, terminals: dict, spiral: int = 1) -> Route:
+    """Series inductance of the routes from LA and LB on ROUTE_METAL, both in one path.
 
     TERMINALS maps LA and LB to (marker, point outside the marker on the lead). The LA route is
     walked towards the spiral and the LB route away from it, so their mutual inductance enters
@@ -267,49 +338,52 @@ def route_inductance(layout, top, terminals: dict) -> float:
     paths = {}
     footprints = {}
     for side, (marker, point) in terminals.items():
+        where = f"spiral {spiral} terminal {side}"
         direction = outward(marker, point)
         probe = kdb.DPoint(point.x * dbu, point.y * dbu)
         column = kdb.DBox(probe.x - 0.01, probe.y - 0.01, probe.x + 0.01, probe.y + 0.01)
         column = column.enlarged(kdb.DVector(abs(direction[0]) * 5.0, abs(direction[1]) * 5.0))
         piece = metal.interacting(kdb.Region(column.to_itype(dbu)))
         if piece.count() != 1:
-            raise ExtractError(f"spiral terminal {side} at ({probe.x:.3f}, {probe.y:.3f}) um meets "
+            raise ExtractError(f"{where} at ({probe.x:.3f}, {probe.y:.3f}) um meets "
                                f"{piece.count()} pieces of {ROUTE_METAL}, expected one route")
         # the route starts where it leaves the marker, or lower where the lead changes metal first
         near = piece.bbox().to_dtype(dbu)
         edge = marker.bbox().to_dtype(dbu)
         if direction[1]:
             entry = (probe.x, min(edge.bottom, near.top) if direction[1] < 0 else max(edge.top, near.bottom))
+            reach = abs(entry[1] - (edge.bottom if direction[1] < 0 else edge.top))
         else:
             entry = (min(edge.left, near.right) if direction[0] < 0 else max(edge.right, near.left), probe.y)
+            reach = abs(entry[0] - (edge.left if direction[0] < 0 else edge.right))
         try:
             bars = partial.route_bars(piece, entry, direction, dbu, ROUTE_METAL)
         except (partial.PartialInductanceError, ValueError) as err:
-            raise ExtractError(f"spiral terminal {side}: {err}") from None
+            raise ExtractError(f"{where}: {err}") from None
+        check_route_stays_on_its_metal(layout, top, piece, marker, reach,
+                                       min(bar.width for bar in bars) * 1e6, where)
         paths[side] = bars
         footprints[side] = piece
 
-    planes = {side: ground_plane(layout, top, footprints[side]) for side in paths}
+    returns = {side: ground_plane(layout, top, footprints[side]) for side in paths}
+    planes = {side: found.plane for side, found in returns.items()}
     # the LA route carries the current towards the spiral, the LB route away from it
     into = [partial.Bar(bar.end, bar.start, bar.width, bar.thickness) for bar in reversed(paths["LA"])]
     path = into + paths["LB"]
-    if not path:
-        return 0.0
     try:
         if planes["LA"] == planes["LB"]:
             height = None if planes["LA"] is None else partial.plane_height(ROUTE_METAL, planes["LA"])
             z = path[0].start[2]
-            return partial.path_inductance(path, plane=None if height is None else z - height)
+            value = partial.path_inductance(path, plane=None if height is None else z - height)
+            return Route(value, returns, True)
         # routes over different returns are summed without their mutual inductance
         total = 0.0
         for side, bars in (("LA", into), ("LB", paths["LB"])):
-            if not bars:
-                continue
             height = None if planes[side] is None else partial.plane_height(ROUTE_METAL, planes[side])
             total += partial.path_inductance(bars, plane=None if height is None else bars[0].start[2] - height)
-        return total
+        return Route(total, returns, False)
     except (partial.PartialInductanceError, ValueError) as err:
-        raise ExtractError(f"route of a spiral: {err}") from None
+        raise ExtractError(f"route of spiral {spiral}: {err}") from None
 
 
 # EXTRACTORS
@@ -410,7 +484,8 @@ def extract(cell: str, gds: Path, schematic: Path, out: Path, work: Path, substr
         lines.append(f"Cw{i + 1} {a} {b} {value}")
     for n, (spiral, la, lb, route) in enumerate(spirals, 1):
         lines.append(f"XL{n} {la} {lb} {substrate} inductor {spiral.spice_params()} "
-                     f"lroute={route:.4g} shunt=0")
+                     f"lroute={route.inductance:.4g} shunt=0")
+        lines.append(route.comment(f"XL{n}"))
         lines += [e.line() for e in shunt_elements(spiral, la, lb, substrate, tag=str(n))]
     lines.append(f".ends {cell}")
 

@@ -536,6 +536,12 @@ class Reading:
     marker: kdb.DBox  # um
     with_leads: float  # H, LA to LB
     turns: float  # H, turns and underpasses without the leads
+    leads: float  # H, the two leads and their vias with each other, without the turns
+
+    @property
+    def lead_to_turns(self) -> float:
+        """The mutual inductance of the leads with the turns, both ways, in H."""
+        return self.with_leads - self.turns - self.leads
 
 
 def load(path, cell=None):
@@ -797,7 +803,9 @@ def spiral_inductance(path, cell=None, divisions=DIVISIONS) -> list:
     for spiral in spirals(layout, top):
         matrix = bar_matrix(spiral.bars, divisions)
         turns = slice(spiral.first_turn, spiral.last_turn)
-        readings.append(Reading(spiral.marker, float(matrix.sum()), float(matrix[turns, turns].sum())))
+        leads = np.r_[0:spiral.first_turn, spiral.last_turn:len(spiral.bars)]
+        readings.append(Reading(spiral.marker, float(matrix.sum()), float(matrix[turns, turns].sum()),
+                                float(matrix[np.ix_(leads, leads)].sum())))
     return readings
 
 
@@ -819,7 +827,8 @@ def main(argv=None) -> int:
     for reading in readings:
         centre = reading.marker.center()
         print(f"{args.gds}: spiral at ({centre.x:.2f}, {centre.y:.2f}) um: "
-              f"{reading.with_leads * 1e9:.4f} nH with leads, {reading.turns * 1e9:.4f} nH turns alone "
+              f"{reading.with_leads * 1e9:.4f} nH with leads, {reading.turns * 1e9:.4f} nH turns alone, "
+              f"{reading.leads * 1e12:.1f} pH leads alone, {reading.lead_to_turns * 1e12:.1f} pH leads to turns "
               f"({across} x {through} filaments)")
     return 0
 

@@ -75,6 +75,17 @@ def test_magic_run(built):
     assert text.count("Cind1_") == 4 and text.count("Rind1_") == 2
 
 
+def test_return_path_is_written_beside_the_route(built):
+    proc = run_extract(built)
+    assert proc.returncode == 0, proc.stderr
+    lines = (built / "extracted/spiral.spice").read_text().splitlines()
+    (n,) = [k for k, line in enumerate(lines) if line.startswith("XL1 ")]
+    assert lines[n + 1] == ("* XL1 lroute return: LA no return plane (no VSS metal under the route); "
+                            "LB no return plane (no VSS metal under the route); the two routes taken as "
+                            "one path, with their mutual inductance")
+    assert capacitance("\n".join(lines[n + 1:])) == capacitance("\n".join(lines[n + 2:]))
+
+
 def test_klayout_pex_run(built):
     kpex = extract.kpex_exe()
     assert kpex, "klayout-pex is not installed; make creates .venv-kpex"
@@ -169,37 +180,67 @@ def test_one_turn_space_comes_from_the_pcell(tmp_path):
 
 # ROUTES
 
-def routed(built, folder, length, plane=False):
-    """The spiral with a TopMetal2 route of LENGTH um drawn down from its LA stub, and, where
-    PLANE is set, a Metal1 plane labelled VSS under the route."""
+def la_stub(layout, top):
+    return min((p.bbox().to_dtype(layout.dbu) for p in kit.region(layout, top, "TopMetal2").each()
+                if p.bbox().to_dtype(layout.dbu).top <= 0.0), key=lambda b: b.left)
+
+
+def draw_route(built, folder, length, planes=(), extra=None, cut=True):
+    """The spiral with a TopMetal2 route of LENGTH um drawn down from its LA stub, and its Route
+    where CUT is set.
+
+    Each of PLANES, a (metal, box in um) pair, is drawn and labelled VSS, and EXTRA(layout, top,
+    route box) draws more.
+    """
     layout = kdb.Layout()
     layout.read(str(built / "gds/spiral.gds"))
     top = layout.top_cells()[0]
-    stub = min((p.bbox().to_dtype(layout.dbu) for p in kit.region(layout, top, "TopMetal2").each()
-                if p.bbox().to_dtype(layout.dbu).top <= 0.0), key=lambda b: b.left)
+    stub = la_stub(layout, top)
     route = kdb.DBox(stub.left, stub.bottom - length, stub.right, stub.bottom)
     top.shapes(kit.layer_index(layout, "TopMetal2")).insert(route)
-    if plane:
-        ground = route.enlarged(kdb.DVector(20.0, 5.0))
-        top.shapes(kit.layer_index(layout, "Metal1")).insert(ground)
-        top.shapes(kit.layer_index(layout, "Metal1", "text")).insert(
-            kdb.DText("VSS", kdb.DTrans(ground.center().x, ground.center().y)))
+    for metal, box in planes:
+        top.shapes(kit.layer_index(layout, metal)).insert(box)
+        top.shapes(kit.layer_index(layout, metal, "text")).insert(
+            kdb.DText("VSS", kdb.DTrans(box.center().x, box.center().y)))
+    if extra is not None:
+        extra(layout, top, route)
     folder.mkdir(parents=True, exist_ok=True)
     layout.write(str(folder / "routed.gds"))
+    if not cut:
+        return None, stub
     _, spirals = extract.cut_spirals(folder / "routed.gds", folder / "cut.gds")
-    (spiral, _, _, value), = spirals
-    return value, stub
+    (_, _, _, found), = spirals
+    return found, stub
 
 
-def expected_route(stub, length, other, height=None):
-    """The LA route walked towards the spiral and the LB stub away from it, by the partial sum."""
+def routed(built, folder, length, plane=False):
+    """The route's value (H) with, where PLANE is set, a Metal1 plane labelled VSS under it."""
+    planes = []
+    if plane:
+        layout = kdb.Layout()
+        layout.read(str(built / "gds/spiral.gds"))
+        stub = la_stub(layout, layout.top_cells()[0])
+        route = kdb.DBox(stub.left, stub.bottom - length, stub.right, stub.bottom)
+        planes = [("Metal1", route.enlarged(kdb.DVector(20.0, 5.0)))]
+    found, stub = draw_route(built, folder, length, planes)
+    return found.inductance, stub
+
+
+def route_bars(stub, length, other):
+    """The LA route walked towards the spiral and the LB stub away from it, as bars."""
     bottom, thickness = partial.metal_stack()["TopMetal2"]
     z = bottom + thickness / 2
     x = stub.center().x * 1e-6
-    bars = [partial.Bar((x, (stub.bottom - length) * 1e-6, z), (x, stub.top * 1e-6, z), stub.width() * 1e-6,
+    return [partial.Bar((x, (stub.bottom - length) * 1e-6, z), (x, stub.top * 1e-6, z), stub.width() * 1e-6,
                         thickness),
             partial.Bar((other.center().x * 1e-6, other.top * 1e-6, z), (other.center().x * 1e-6,
                         other.bottom * 1e-6, z), other.width() * 1e-6, thickness)]
+
+
+def expected_route(stub, length, other, height=None):
+    """Both routes as one path by the partial sum, over a plane HEIGHT (m) below where given."""
+    bars = route_bars(stub, length, other)
+    z = bars[0].start[2]
     return partial.path_inductance(bars, plane=None if height is None else z - height)
 
 
@@ -240,11 +281,115 @@ def test_branching_route_fails(built, tmp_path):
     layout = kdb.Layout()
     layout.read(str(built / "gds/spiral.gds"))
     top = layout.top_cells()[0]
-    stub = min((p.bbox().to_dtype(layout.dbu) for p in kit.region(layout, top, "TopMetal2").each()
-                if p.bbox().to_dtype(layout.dbu).top <= 0.0), key=lambda b: b.left)
+    stub = la_stub(layout, top)
     metal = top.shapes(kit.layer_index(layout, "TopMetal2"))
     metal.insert(kdb.DBox(stub.left, stub.bottom - 50, stub.right, stub.bottom))
     metal.insert(kdb.DBox(stub.left - 40, stub.bottom - 30, stub.right + 40, stub.bottom - 25))
     layout.write(str(tmp_path / "branch.gds"))
     with pytest.raises(ExtractError, match="branches"):
         extract.cut_spirals(tmp_path / "branch.gds", tmp_path / "cut.gds")
+
+
+# RETURN PATH
+
+ROUTE = 150.0  # um of TopMetal2 below the LA stub
+
+
+def under_route(stub, share, metal="Metal1"):
+    """A plane of METAL under the far end of the LA route, SHARE of the route's footprint."""
+    footprint = ROUTE + stub.height()  # the stub and the route, one width wide
+    bottom = stub.bottom - ROUTE
+    return metal, kdb.DBox(stub.left - 1.0, bottom - 5.0, stub.right + 1.0, bottom + share * footprint)
+
+
+@pytest.mark.parametrize("share", [0.49, 0.51])  # each side of PLANE_COVER
+def test_plane_under_part_of_the_route(built, tmp_path, share):
+    alone, stub = draw_route(built, tmp_path / "alone", ROUTE)
+    found, _ = draw_route(built, tmp_path / "part", ROUTE, [under_route(stub, share)])
+    la, lb = found.returns["LA"], found.returns["LB"]
+    assert (la.metal, lb.metal) == ("Metal1", None)
+    assert la.cover == pytest.approx(share, abs=1e-4)
+    if share < extract.PLANE_COVER:
+        assert la.plane is None and found.coupled
+        assert found.inductance == pytest.approx(alone.inductance, rel=1e-9)
+        assert "LA no return plane (VSS under at most 49.0%, on Metal1, 50% needed)" in found.comment("XL1")
+    else:
+        # the LA route returns in the plane and the LB stub in nothing, so the two are summed apart
+        assert la.plane == "Metal1" and not found.coupled
+        into, away = route_bars(stub, ROUTE, lb_stub(built))
+        height = partial.plane_height("TopMetal2", "Metal1")
+        apart = partial.path_inductance([into], plane=into.start[2] - height) + partial.path_inductance([away])
+        assert found.inductance == pytest.approx(apart, rel=1e-6)
+        assert found.inductance < alone.inductance
+        assert "LA over a Metal1 plane (VSS under 51.0%); LB no return plane" in found.comment("XL1")
+        assert found.comment("XL1").endswith("summed apart, without their mutual inductance")
+
+
+@pytest.mark.parametrize("shares, plane, metal, cover", [
+    ({"Metal1": 1.0, "Metal3": 1.0}, "Metal3", "Metal3", 1.0),  # the highest plane is taken
+    ({"Metal1": 1.0, "Metal3": 0.49}, "Metal1", "Metal1", 1.0),  # a lower one where the higher is short
+    ({"Metal1": 0.4, "Metal3": 0.3}, None, "Metal1", 0.4),  # the greatest cover is named, in both orders
+    ({"Metal1": 0.3, "Metal3": 0.4}, None, "Metal3", 0.4),
+])
+def test_plane_of_several_vss_metals(built, tmp_path, shares, plane, metal, cover):
+    _, stub = draw_route(built, tmp_path / "alone", ROUTE)
+    planes = [under_route(stub, share, name) for name, share in shares.items()]
+    found, _ = draw_route(built, tmp_path / "planes", ROUTE, planes)
+    la = found.returns["LA"]
+    assert (la.plane, la.metal) == (plane, metal)
+    assert la.cover == pytest.approx(cover, abs=1e-4)
+
+
+def test_return_text_of_each_case():
+    assert extract.Return("Metal1", "Metal1", 1.0).text() == "over a Metal1 plane (VSS under 100.0%)"
+    assert extract.Return(None, "Metal3", 0.499).text() == ("no return plane (VSS under at most 49.9%, on "
+                                                           "Metal3, 50% needed)")
+    assert extract.Return(None, None, 0.0).text() == "no return plane (no VSS metal under the route)"
+
+
+# ROUTE METAL PAST A VIA
+
+def onward(beyond, landing=True):
+    """EXTRA that puts a TopVia2 at the far end of the route, and under it TopMetal1 from 5 um up
+    the route to BEYOND um past its end; LANDING false leaves the TopMetal1 out."""
+    def change(layout, top, route):
+        centre = kdb.DPoint(route.center().x, route.bottom + 2.5)
+        top.shapes(kit.layer_index(layout, "TopVia2")).insert(kdb.DBox(centre, centre).enlarged(0.45))
+        if landing:
+            top.shapes(kit.layer_index(layout, "TopMetal1")).insert(
+                kdb.DBox(route.left, route.bottom - beyond, route.right, route.bottom + 5.0))
+    return change
+
+
+def test_route_that_goes_on_onto_topmetal1_fails(built, tmp_path):
+    with pytest.raises(ExtractError, match=r"spiral 1 terminal LA: the route goes on past TopVia2 at "
+                                           r"\(-3\.550, -150\.500\) um onto TopMetal1"):
+        draw_route(built, tmp_path / "onward", ROUTE, extra=onward(100.0))
+
+
+def test_extraction_of_a_route_that_goes_on_fails(built, tmp_path):
+    draw_route(built, tmp_path / "drawn", ROUTE, extra=onward(100.0), cut=False)
+    for folder in ("gds", "cells"):
+        (tmp_path / folder).mkdir()
+    (tmp_path / "gds/spiral.gds").write_bytes((tmp_path / "drawn/routed.gds").read_bytes())
+    (tmp_path / "cells/spiral.spice").write_text((built / "cells/spiral.spice").read_text())
+    proc = run_extract(tmp_path)
+    assert proc.returncode == 2
+    assert "goes on past TopVia2" in proc.stderr
+    assert not (tmp_path / "extracted/spiral.spice").exists()
+
+
+@pytest.mark.parametrize("beyond, fails", [(2.4, False), (2.6, True)])  # 11.9 and 12.9 um2 against 12.5
+def test_landing_beyond_the_route_end(built, tmp_path, beyond, fails):
+    if fails:
+        with pytest.raises(ExtractError, match="goes on past TopVia2"):
+            draw_route(built, tmp_path / "landing", ROUTE, extra=onward(beyond))
+        return
+    alone, _ = draw_route(built, tmp_path / "alone", ROUTE)
+    found, _ = draw_route(built, tmp_path / "landing", ROUTE, extra=onward(beyond))
+    assert found.inductance == pytest.approx(alone.inductance, rel=1e-9)
+
+
+def test_via_on_the_route_that_lands_on_nothing_fails(built, tmp_path):
+    with pytest.raises(ExtractError, match=r"spiral 1 terminal LA: TopVia2 at .* lands on no TopMetal1"):
+        draw_route(built, tmp_path / "garbled", ROUTE, extra=onward(0.0, landing=False))

@@ -311,6 +311,18 @@ def test_leads_hold_their_vias_and_turns_start_on_topmetal2(library):
         assert turn.start[2] == turn.end[2] == pytest.approx(bottom + thickness / 2, abs=1e-12)
 
 
+def test_sum_splits_into_turns_leads_and_their_mutual(library):
+    layout, top = pi.load(library["ind_0n5"])
+    (spiral,) = pi.spirals(layout, top)
+    (reading,) = pi.spiral_inductance(library["ind_0n5"])
+    leads = spiral.bars[:spiral.first_turn] + spiral.bars[spiral.last_turn:]
+    assert reading.leads == pytest.approx(pi.path_inductance(leads), rel=1e-9)
+    assert reading.turns == pytest.approx(pi.path_inductance(spiral.bars[spiral.first_turn:spiral.last_turn]),
+                                          rel=1e-9)
+    assert reading.turns + reading.leads + reading.lead_to_turns == pytest.approx(reading.with_leads, rel=1e-12)
+    assert reading.lead_to_turns > 0
+
+
 def test_filament_counts_converge_on_a_spiral(library):
     (coarse,) = pi.spiral_inductance(library["ind_0n5"], divisions=(5, 3))
     (fine,) = pi.spiral_inductance(library["ind_0n5"], divisions=(7, 5))
@@ -425,6 +437,7 @@ def test_command_prints_both_sums(library):
     result = run_command(library["ind_0n5"])
     assert result.returncode == 0, result.stderr
     assert "nH with leads" in result.stdout and "nH turns alone" in result.stdout
+    assert "pH leads alone" in result.stdout and "pH leads to turns" in result.stdout
 
 
 def test_command_fails_on_a_missing_gds(tmp_path):

@@ -17,6 +17,7 @@ from madfeed import kit  # noqa: E402
 from madfeed import partial_inductance as pi  # noqa: E402
 
 COMMAND = ".venv/bin/python study/inductor/fit.py --out build/study/inductor"
+MU0_2PI = im.MU0 / (2 * math.pi)
 
 # name: w, s, d, turns (um); six widths over one to six turns, each near its least d and at
 # about twice it
@@ -78,8 +79,9 @@ def thickness_coefficient(cells: dict, turns: dict) -> float:
     return float(solution[0])
 
 
-def offsets(cells: dict, measured: dict) -> tuple:
-    """Least-squares offset per turn count, in units of mu0 / 2 pi, of the relative error."""
+def offsets(cells: dict, with_leads: dict) -> tuple:
+    """Least-squares offset per turn count, in units of mu0 / 2 pi, of the relative error against
+    the sums with leads."""
     table = []
     for turns in range(1, 7):
         rows, misses = [], []
@@ -90,16 +92,13 @@ def offsets(cells: dict, measured: dict) -> tuple:
             unit = MU0_2PI * im.geometry(spiral)["turns_length"] * 1e-6
             plain = (im.inductance_current_sheet(spiral) - im.thickness_term(spiral)
                      + im.inductance_feeds(spiral))
-            rows.append(unit / measured[name])
-            misses.append((plain - measured[name]) / measured[name])
+            rows.append(unit / with_leads[name])
+            misses.append((plain - with_leads[name]) / with_leads[name])
         if not rows:
             raise SystemExit(f"fit: no training spiral of {turns} turns")
         rows, misses = np.array(rows), np.array(misses)
         table.append(float(f"{rows @ misses / (rows @ rows):.4g}"))
     return tuple(table + [table[-1]] * 2)
-
-
-MU0_2PI = im.MU0 / (2 * math.pi)
 
 
 def main(argv=None):
@@ -109,8 +108,8 @@ def main(argv=None):
     out = Path(args.out)
 
     build(TRAINING, out)
-    measured, turns = sums(TRAINING, out)
-    table = offsets(TRAINING, measured)
+    with_leads, turns = sums(TRAINING, out)
+    table = offsets(TRAINING, with_leads)
     coefficient = thickness_coefficient(TRAINING, turns)
 
     report = {"command": COMMAND, "track_offset": table, "thickness_coefficient": coefficient,
@@ -122,11 +121,11 @@ def main(argv=None):
         unit = MU0_2PI * im.geometry(spiral)["turns_length"] * 1e-6
         model = (im.inductance_current_sheet(spiral) - im.thickness_term(spiral)
                  - unit * table[spiral.turns - 1] + im.inductance_feeds(spiral))
-        error = model / measured[name] - 1
-        report["spirals"][name] = {"sizes": sizes, "sum_nh": measured[name] * 1e9,
+        error = model / with_leads[name] - 1
+        report["spirals"][name] = {"sizes": sizes, "sum_nh": with_leads[name] * 1e9,
                                    "model_nh": model * 1e9, "error": error}
         print(f"{name}: w {sizes[0]} s {sizes[1]} d {sizes[2]} turns {sizes[3]}: sum "
-              f"{measured[name] * 1e9:.4f} nH, model {model * 1e9:.4f} nH, {100 * error:+.2f} %")
+              f"{with_leads[name] * 1e9:.4f} nH, model {model * 1e9:.4f} nH, {100 * error:+.2f} %")
     (out / "fit.json").write_text(json.dumps(report, indent=1) + "\n")
 
 
