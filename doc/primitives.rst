@@ -393,6 +393,12 @@ which the model reads 5.2% low. Left free beside one common offset in a fit agai
 the turns alone, the thickness term's coefficient comes out 0.961 in the same run, and the derived
 value of 1 is kept.
 
+Since the primitive's ranges were narrowed for the range sweep, the inductor primitive refuses six
+of the training spirals (t3_5_0, t4_3_1, t4_4_0, t5_5_0, t6_3_1 and t6_4_0), and ``fit.py`` stops
+at its build step (``madfeed:inductor:fit_training_set`` in ``signoff/pending``). On 2026-12-24
+the 31 spirals were drawn from the kit's PCell directly, outside the project, and the fit's
+functions on them gave the same offsets, the coefficient 0.961 and the 5.2% miss.
+
 The second computation is ``madfeed/partial_inductance.py``, a partial-inductance sum over the
 drawn metal of a built cell. It reads the TopMetal2 turns, the TopMetal1 underpasses, the TopVia2
 arrays and the feeds inside the IND marker as straight bars, splits each bar into 5 by 3
@@ -400,13 +406,21 @@ filaments of the interconnect file's thicknesses, and sums Grover's closed forms
 inclined filaments. ``tests/test_partial_inductance.py`` holds it against Grover's bar,
 square-loop and ring formulas, a numerical Neumann integral at 45 degrees, and a sum run outside
 the project. ``tests/test_inductor_model.py::test_model_meets_the_sum_of_the_drawn_metal`` holds
-the model's series inductance at 1 GHz within 3% of the sum for the library spirals and nine more
-sizes of one to five turns and w of 5 to 20 um. The deviations from the sum that its run prints for
-the library spirals and for the other sizes are FIGURE-FROM-ISSUE-10.
+the model's series inductance at 1 GHz within 3% of the sum for the library spirals and fifteen
+more sizes of one to eight turns and w of 2.5 to 20 um. In its run on 2026-12-24
+(``pytest -s tests/test_inductor_model.py``) the library spirals read -0.04% to +1.20%, and the
+other sizes -1.81% to +0.94%, apart from two turns of w 2.5 um at s 5 um (d 49.18 um). That spiral
+reads 5.24% low and stays in the test as a listed miss (``madfeed:inductor:model_narrow_two`` in
+``signoff/pending``). Seven and eight turns use the track offset of six turns, which was not
+fitted for them. The same run holds the model less its feeds term against the sum of the turns
+alone (+0.42%, +2.59% and +2.20% for the three library spirals). The feed-to-turn mutual
+inductance (1.5, 4.6 and 31.3 pH there) is not a term of the model and sits in the fitted track
+offset.
 
 The skin ladder adds the plate's internal inductance at DC (the second table under Extraction) and
-sheds it with frequency. From 0.1 to 10 GHz the series inductance of the library spirals moves by
-FIGURE-FROM-ISSUE-10. Rac/Rdc stays within 1% of 1 below 0.93 GHz, where the skin depth is the
+sheds it with frequency. From 0.1 to 10 GHz the series inductance falls by 1.20% for ``ind_0n3``,
+0.86% for ``ind_0n5`` and 0.60% for ``ind_1n5`` (the same run,
+``test_series_inductance_is_flat_over_the_band``). Rac/Rdc stays within 1% of 1 below 0.93 GHz, where the skin depth is the
 3 um of TopMetal2. A filament solution of the turns of ``ind_0n5`` with 12 by 6 filaments
 (``.venv/bin/python study/inductor/skin.py build/gds/ind_0n5.gds``) gives Rac/Rdc of 1.23 at
 5 GHz and 1.54 at 10 GHz, against 1.15 and 1.51 from the plate formula. The same solution gives
@@ -436,7 +450,9 @@ TopMetal1) to its far end. The two routes are summed as one path, the LA route w
 spiral and the LB route away from it. Their mutual inductance then enters with its sign. Where the
 VSS net covers half of a route's footprint on a lower metal, the current returns through the
 highest such metal, taken as an ideal plane by the route's image. A route that branches or jogs
-stops the extraction with its position. 150 um of 5 um TopMetal2 gives 124 pH alone and 72 pH over
+stops the extraction with its position, and so does a route that goes on past a TopVia2 onto
+TopMetal1, which the sum does not follow. A comment line after each spiral's device line gives
+each side's return plane and its cover, or says that there is none. 150 um of 5 um TopMetal2 gives 124 pH alone and 72 pH over
 a Metal1 plane (``tests/test_partial_inductance.py::test_route_alone_and_over_a_plane``).
 
 Magic's capacitance of the uncut cell counts the spiral's metal, and our netlists hold the first
