@@ -13,6 +13,16 @@ if str(ROOT) not in sys.path:
 import klayout.db as kdb  # noqa: E402
 
 from madfeed import kit  # noqa: E402
+
+# The primitives read rule values from the kit on import, so a build without a readable kit stops
+# here with the kit's message rather than in a traceback.
+if __name__ == "__main__":
+    try:
+        kit.rules()
+    except kit.KitError as err:
+        print(f"build: {err}", file=sys.stderr)
+        sys.exit(2)
+
 from madfeed.primitive import check_name, new_layout, pin_file_record  # noqa: E402
 from madfeed.primitives.guard_ring import GuardRingParams, guard_ring  # noqa: E402
 from madfeed.primitives.hbt_array import HbtArrayParams, hbt_array  # noqa: E402
@@ -70,7 +80,7 @@ def entry_place(path: Path, text: str, index: int) -> str:
 
 
 def read_sizing(path: Path) -> list:
-    """Cell entries of a sizing file, each checked; errors name the file and the entry's line."""
+    """Cell entries of a sizing file, each checked, with errors that name the file and the entry's line."""
     if not path.is_file():
         raise SizingError(f"{path}: sizing file not found")
     text = path.read_text()
@@ -131,7 +141,7 @@ def ringed(kind, params) -> bool:
 
 
 def draw_cell(kind, params) -> tuple:
-    """(layout, primitive); the layout is returned too, since a cell dies with its layout."""
+    """(layout, primitive), with the layout because a cell dies with its layout."""
     layout = new_layout()
     _, function = KINDS[kind]
     return layout, function(params, layout)
@@ -142,7 +152,7 @@ def draw_cell(kind, params) -> tuple:
 # written, so a failed build leaves the cells of the last good one in place.
 
 def stage(primitive, params, out: Path) -> tuple:
-    """The cell's files under temporary names, with their pin record; returns (renames, record)."""
+    """Write the cell's files under temporary names and return (renames, pin record)."""
     kind = sizing_kind(params)
     name = params.name
     check_name(name)
@@ -220,7 +230,10 @@ def restore(moved):
 
 
 def write_cell(primitive, params, out) -> dict:
-    """Write OUT/gds/NAME.gds, OUT/cells/NAME.spice and OUT/cells/NAME.pins.json; returns the pin record."""
+    """Write OUT/gds/NAME.gds, OUT/cells/NAME.spice and OUT/cells/NAME.pins.json.
+
+    Returns the pin record.
+    """
     renames, record = stage(primitive, params, Path(out))
     try:
         commit(renames)
@@ -255,7 +268,7 @@ def main(sizing: str, out: str):
         fail(err)
     text = sizing_path.read_text()
 
-    # DRAW EVERY CELL BEFORE ANY FILE IS WRITTEN
+    # DRAW ALL CELLS FIRST
     drawn = []
     for index, (kind, params) in enumerate(cells):
         where = entry_place(sizing_path, text, index)

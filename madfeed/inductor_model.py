@@ -32,9 +32,9 @@ VIA_PITCH = 1.96
 W_MIN, S_MIN, D_MIN, TURNS_MIN = 2.0, 2.1, 15.48, 1
 
 # MODEL RANGE
-W_MAX = 30.0  # widest metal without slits
+W_MAX = kit.rule("Slt_c")  # widest metal without slits
 S_MAX = 20.0
-D_MAX = 400.0
+D_MAX = kit.rule("GFil_i")  # widest no-fill area across
 TURNS_MAX = 8
 
 # Octagon coefficients of Simple Accurate Expressions for Planar Spiral Inductances
@@ -58,7 +58,7 @@ def floor_to_grid(x: float) -> float:
 
 
 def pcell_min_d(w: float, s: float, turns: int) -> float:
-    """Least inner diameter the PCell draws; it silently enlarges any smaller d to this."""
+    """Least inner diameter the PCell draws, to which it silently enlarges any smaller d."""
     r2 = math.sqrt(2)
     if turns == 1:
         return floor_to_grid((s + 2 * w) * (1 + r2) / 2 + 0.02) * 2
@@ -145,10 +145,10 @@ def read_itf(path) -> list:
         raise ProcessError(f"interconnect file {path} is missing")
     stack = []
     for line in path.read_text().splitlines():
-        m = re.match(r"^\s*(DIELECTRIC|CONDUCTOR|VIA)\s+(\w+)\s*\{(.*)\}", line)
-        if m:
-            props = dict(re.findall(r"(\w+)\s*=\s*(\S+)", m.group(3)))
-            stack.append((m.group(1), m.group(2), props))
+        found = re.match(r"^\s*(DIELECTRIC|CONDUCTOR|VIA)\s+(\w+)\s*\{(.*)\}", line)
+        if found:
+            props = dict(re.findall(r"(\w+)\s*=\s*(\S+)", found.group(3)))
+            stack.append((found.group(1), found.group(2), props))
     return stack
 
 
@@ -173,15 +173,15 @@ def _substrate_capacitance(stack, conductor) -> float:
     # Trench layer below it is not under a spiral.
     start = _index(stack, "CONDUCTOR", conductor)
     stop = _index(stack, "DIELECTRIC", "fox")
-    layers = [e for e in stack[start + 1:stop + 1] if e[0] == "DIELECTRIC"]
-    return EPS0 / sum(_number(e, "THICKNESS") * 1e-6 / _number(e, "ER") for e in layers)
+    layers = [entry for entry in stack[start + 1:stop + 1] if entry[0] == "DIELECTRIC"]
+    return EPS0 / sum(_number(entry, "THICKNESS") * 1e-6 / _number(entry, "ER") for entry in layers)
 
 
 def _overlap_capacitance(stack, upper, lower) -> float:
     top = _index(stack, "CONDUCTOR", upper)
     bottom = _index(stack, "CONDUCTOR", lower)
-    layers = [e for e in stack[top + 1:bottom] if e[0] == "DIELECTRIC"]
-    gap = sum(_number(e, "THICKNESS") for e in layers) - _number(stack[bottom], "THICKNESS")
+    layers = [entry for entry in stack[top + 1:bottom] if entry[0] == "DIELECTRIC"]
+    gap = sum(_number(entry, "THICKNESS") for entry in layers) - _number(stack[bottom], "THICKNESS")
     if not layers or gap <= 0:
         raise ProcessError(f"no dielectric between {upper} and {lower} in the interconnect file")
     return EPS0 * _number(layers[-1], "ER") / (gap * 1e-6)
@@ -198,10 +198,11 @@ def read_substrate_resistivity(path) -> float:
     result = subprocess.run([exe, "-layout", str(path), "-"], capture_output=True, text=True)
     if result.returncode != 0:
         raise ProcessError(f"pdftotext failed on {path}: {result.stderr.strip()}")
-    m = re.search(r"Substrate\s+Resistivity\s+RSBLK\s+\S*cm\s+([\d.]+)\s+([\d.]+)\s+([\d.]+)", result.stdout)
-    if not m:
+    found = re.search(r"Substrate\s+Resistivity\s+RSBLK\s+\S*cm\s+([\d.]+)\s+([\d.]+)\s+([\d.]+)",
+                      result.stdout)
+    if not found:
         raise ProcessError(f"no substrate resistivity RSBLK in ohm cm found in {path}")
-    return float(m.group(2)) * 1e-2
+    return float(found.group(2)) * 1e-2
 
 
 def read_process(itf_path, spec_path) -> Process:
@@ -271,16 +272,16 @@ def skin_ladder(process_data: Process | None = None) -> tuple:
     f = np.geomspace(*SKIN_BAND, 80)
     target = skin_impedance(f, process_data)
 
-    def error(p):
-        ladder = 1 + _cells_impedance(f, ((p[0], 10 ** p[2]), (p[1], 10 ** p[3])))
+    def error(trial):
+        ladder = 1 + _cells_impedance(f, ((trial[0], 10 ** trial[2]), (trial[1], 10 ** trial[3])))
         misfit = (ladder - target) / np.abs(target)
         return np.concatenate([misfit.real, misfit.imag])
 
     fit = least_squares(error, [2.0, 12.0, -11.0, -12.0])
     if not fit.success:
         raise ProcessError(f"skin ladder fit failed: {fit.message}")
-    a1, a2, e1, e2 = fit.x
-    cells = sorted(((a1, 10 ** e1), (a2, 10 ** e2)), key=lambda c: -c[1])
+    a1, a2, log_tau1, log_tau2 = fit.x
+    cells = sorted(((a1, 10 ** log_tau1), (a2, 10 ** log_tau2)), key=lambda c: -c[1])
     # Round so that the library and the Python model carry the same numbers.
     return tuple((float(f"{a:.4g}"), float(f"{tau:.4g}")) for a, tau in cells)
 
@@ -440,7 +441,7 @@ def elements(spiral: Spiral, process_data: Process | None = None) -> Elements:
     if l_series <= 0:
         raise ValueError(f"{spiral} leaves no series inductance beside the skin ladder")
 
-    # oxide, with the leads on TopMetal2 when there is one turn
+    # oxide, one-turn leads on TopMetal2
     a_tm2 = drawn["turns_length"] * w * 1e-12
     a_tm1 = (2 * drawn["lead_drawn"] + drawn["underpasses"] * drawn["underpass"]) * w * 1e-12
     if n == 1:
@@ -464,15 +465,15 @@ def y_matrix(spiral: Spiral, f, shunt: bool = True, route: float = 0.0):
 
     ROUTE (H) is the series inductance of the route, half of it outside each end of the pi network.
     """
-    e = elements(spiral)
+    lumped = elements(spiral)
     f = np.atleast_1d(np.asarray(f, dtype=float))
     jw = 2j * math.pi * f
-    z = e.r_dc + jw * e.l_series + sum(r * jw * l / (r + jw * l) for r, l in e.ladder)
-    y_series = 1 / z + jw * e.c_feed
-    ca, cb, rb = e.shunt_end()
+    z = lumped.r_dc + jw * lumped.l_series + sum(r * jw * l / (r + jw * l) for r, l in lumped.ladder)
+    y_series = 1 / z + jw * lumped.c_feed
+    ca, cb, rb = lumped.shunt_end()
     y_shunt = (jw * ca + 1 / (rb + 1 / (jw * cb))) if shunt else 0 * jw
 
-    # ABCD of the route halves about the pi network, then Y
+    # ABCD chain, then Y
     one = np.ones_like(jw)
     half = jw * route / 2
     pi_network = np.array([[1 + y_shunt / y_series, 1 / y_series],
@@ -485,10 +486,10 @@ def y_matrix(spiral: Spiral, f, shunt: bool = True, route: float = 0.0):
 
 def series_inductance(spiral: Spiral, f):
     """Inductance (H) of the series branch alone, without the route and the shunt network."""
-    e = elements(spiral)
+    lumped = elements(spiral)
     f = np.atleast_1d(np.asarray(f, dtype=float))
     jw = 2j * math.pi * f
-    z = e.r_dc + jw * e.l_series + sum(r * jw * l / (r + jw * l) for r, l in e.ladder)
+    z = lumped.r_dc + jw * lumped.l_series + sum(r * jw * l / (r + jw * l) for r, l in lumped.ladder)
     return z.imag / (2 * math.pi * f)
 
 
@@ -530,7 +531,7 @@ def shunt_elements(spiral: Spiral, la="LA", lb="LB", sub="SUB", tag="1") -> list
 
 def shunt_capacitance(spiral: Spiral) -> float:
     """Sum of the explicit capacitors, which is the spiral's oxide capacitance."""
-    return sum(e.value for e in shunt_elements(spiral) if e.name.startswith("C"))
+    return sum(element.value for element in shunt_elements(spiral) if element.name.startswith("C"))
 
 
 # LIBRARY

@@ -63,7 +63,7 @@ def is_number(value) -> bool:
 
 
 def real(value) -> float:
-    """A number as a Python float; a numpy float32 is read at its shortest decimal, as it was written."""
+    """A number as a Python float, with a numpy float32 read at its shortest decimal, as it was written."""
     if type(value) in (int, float):
         return value
     try:
@@ -197,9 +197,9 @@ def track_near(layer: str, centre: float, low: float, high: float, half: float) 
     direction, pitch, offset = kit.tracks()[layer]
     k0 = round((centre - offset) / pitch)
     for dk in sorted(range(-200, 201), key=abs):
-        t = round(offset + (k0 + dk) * pitch, 6)
-        if low + half - 1e-9 <= t <= high - half + 1e-9:
-            return t
+        track = round(offset + (k0 + dk) * pitch, 6)
+        if low + half - 1e-9 <= track <= high - half + 1e-9:
+            return track
     raise DrawingError(f"no {layer} track fits between {low} and {high} um")
 
 
@@ -219,14 +219,14 @@ def array_in(x1, y1, x2, y2, size, space, margin_x, margin_y=None):
     spans = []
     for low, high, margin in ((x1, x2, margin_x), (y1, y2, margin_y)):
         room = high - low - 2 * margin
-        n = int(math.floor((room + space) / (size + space) + 1e-9))
-        if n < 1:
+        count = int(math.floor((room + space) / (size + space) + 1e-9))
+        if count < 1:
             raise DrawingError(f"no room for a {size} um cut in {high - low:.3f} um")
-        used = n * size + (n - 1) * space
+        used = count * size + (count - 1) * space
         start = snap(low + margin + (room - used) / 2 + size / 2)
         while start - size / 2 < low + margin - 1e-9:
             start = round(start + GRID, 6)
-        spans.append([round(start + i * (size + space), 6) for i in range(n)])
+        spans.append([round(start + i * (size + space), 6) for i in range(count)])
     for cx in spans[0]:
         for cy in spans[1]:
             centres.append((cx, cy))

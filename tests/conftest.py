@@ -25,16 +25,27 @@ def run_build(sizing, out):
                           cwd=ROOT, env=klayout_env(), capture_output=True, text=True)
 
 
-def newest_source() -> float:
-    sources = [ROOT / "designs/primitives.toml", *ROOT.glob("madfeed/**/*.py")]
-    return max(path.stat().st_mtime for path in sources)
+def library_sources() -> list:
+    return [ROOT / "designs/primitives.toml", *ROOT.glob("madfeed/**/*.py")]
+
+
+def is_stale(table: Path, sources) -> bool:
+    """True when the build table TABLE is missing or older than the newest of SOURCES.
+
+    A missing source raises FileNotFoundError, so a lost sizing file never passes for an old build.
+    """
+    sources = list(sources)
+    if not sources:
+        raise ValueError("no sources to hold the build against")
+    newest = max(Path(path).stat().st_mtime for path in sources)
+    return not table.exists() or table.stat().st_mtime < newest
 
 
 @pytest.fixture(scope="session")
 def built():
     """The library as built from designs/primitives.toml, built again when a source is newer."""
     table = BUILD / "cells/primitives.areas.csv"
-    if not table.exists() or table.stat().st_mtime < newest_source():
+    if is_stale(table, library_sources()):
         result = run_build(ROOT / "designs/primitives.toml", BUILD)
         assert result.returncode == 0, result.stdout + result.stderr
     names = [line.split(",")[0] for line in table.read_text().splitlines()[1:]]

@@ -1,5 +1,4 @@
 HBT arrays, VBE of each diode-connected array at 0.5 mA per emitter
-* each array is forced with its total current into the joined collector and base
 XA1 ca ca 0 0 hbt_1x2
 IA1 0 ca 1m
 XA2 cb cb cb 0 0 hbt_2x4

@@ -1,6 +1,6 @@
 MIM arrays, capacitance from the plate current at 100 MHz
-* TOP is driven with 1 V AC and BOT is held at ground through a 0 V source, so
-* the TOP plate's capacitance to the substrate stays out of the reading
+* The current is read at BOT so that the capacitance of the TOP plate to the substrate
+* stays out of the reading.
 XC1 t1 b1 mim_1p
 VT1 t1 0 dc 0 ac 1
 VB1 b1 0 0

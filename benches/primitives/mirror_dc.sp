@@ -1,5 +1,4 @@
 NMOS mirrors, output current at the set ratio
-* 100 uA per reference unit, outputs held at half the supply
 .param vdd=1.2
 VDD vdd 0 {vdd}
 IR1 vdd r1 100u

@@ -1,6 +1,6 @@
 Resistor strings, resistance from a forced DC current
-* A is fed, B returns the current through a 0 V source and the substrate is at ground,
-* so a string whose far end went to VSS would read open; 1 mA into rsil, 100 uA into rppd
+* The current is read in the 0 V source at B, so a string whose far end went to VSS
+* returns no current there and the run fails.
 XR1 a1 b1 0 rppd_125
 IR1 0 a1 100u
 VR1 b1 0 0

@@ -12,13 +12,24 @@ class DrcError(RuntimeError):
     pass
 
 
+def deck_python() -> str:
+    """The Python that runs the kit's deck, from PYTHON_EXE."""
+    python = os.environ.get("PYTHON_EXE")
+    if not python:
+        raise DrcError("PYTHON_EXE is not set; it must name a Python with the klayout module "
+                       "for the kit deck")
+    if not Path(python).is_file():
+        raise DrcError(f"PYTHON_EXE = {python} is no file")
+    return python
+
+
 def kit_drc(gds, run_dir) -> dict:
-    """Rule name to violation count; an empty dict is a clean layout."""
+    """Rule name to violation count, with an empty dict for a clean layout."""
     gds, run_dir = Path(gds), Path(run_dir)
     if not gds.is_file():
         raise DrcError(f"{gds}: no such GDS")
     deck = kit.kit_file("libs.tech/klayout/tech/drc/run_drc.py")
-    python = os.environ.get("PYTHON_EXE") or shutil.which("python3")
+    python = deck_python()
     if run_dir.exists():
         shutil.rmtree(run_dir)
     run_dir.mkdir(parents=True)
@@ -43,9 +54,23 @@ def kit_drc(gds, run_dir) -> dict:
     return counts
 
 
-if __name__ == "__main__":
-    found = kit_drc(sys.argv[1], sys.argv[2])
+# COMMAND LINE
+
+def main(argv=None) -> int:
+    args = sys.argv[1:] if argv is None else argv
+    if len(args) != 2:
+        print("usage: python -m madfeed.checks.drc GDS RUN_DIR", file=sys.stderr)
+        return 2
+    try:
+        found = kit_drc(*args)
+    except (DrcError, kit.KitError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 2
     for rule, count in sorted(found.items()):
         print(f"{rule}: {count}")
     print(f"{sum(found.values())} violations")
-    sys.exit(1 if found else 0)
+    return 1 if found else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

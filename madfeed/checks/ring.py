@@ -140,11 +140,11 @@ def closed_loop(region, device, shapes):
     if loop is not None:
         return loop
     for distance in CLOSINGS:
-        d = shapes.to_dbu(distance)
+        step = shapes.to_dbu(distance)
         # Square sizing keeps a straight gap's fill square but never bridges a gap cut round a
         # corner. Octagonal sizing does.
         for mode in (2, 0):
-            closed = region.sized(d, mode).sized(-d, mode).merged()
+            closed = region.sized(step, mode).sized(-step, mode).merged()
             loop = enclosing(closed, device)
             if loop is not None:
                 return loop
@@ -191,7 +191,7 @@ def apart(a, b) -> float:
 # GROUND NET
 
 def ground(shapes) -> dict:
-    """Metal of the net labelled VSS, by metal name; empty when no label is found."""
+    """Metal of the net labelled VSS, by metal name, or an empty dict when no label is found."""
     net = {metal: kdb.Region() for metal in METALS}
     for metal in METALS:
         for purpose in ("pin", "text"):

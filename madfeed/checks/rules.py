@@ -180,7 +180,7 @@ def wide_spacing(layout, top) -> list[Violation]:
 def main(argv=None) -> int:
     paths = sys.argv[1:] if argv is None else argv
     if not paths:
-        print("usage: python -m madfeed.rules GDS [GDS ...]", file=sys.stderr)
+        print("usage: python -m madfeed.checks.rules GDS [GDS ...]", file=sys.stderr)
         return 2
     status = 0
     for path in paths:

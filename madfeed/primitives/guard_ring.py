@@ -36,7 +36,7 @@ def rows_width(rows: int) -> float:
 
 
 def draw_ring(cell: kdb.Cell, x1, y1, x2, y2, ring=0.5, rows=1, psd=True, cut=None) -> list:
-    """A contacted substrate ring whose inner edge is the box; returns its Metal1 sides.
+    """A contacted substrate ring whose inner edge is the box, returned as its Metal1 sides.
 
     CUT = (left, right) leaves that opening in the top side, so the ring is no closed loop.
     """
@@ -52,10 +52,10 @@ def draw_ring(cell: kdb.Cell, x1, y1, x2, y2, ring=0.5, rows=1, psd=True, cut=No
     else:
         sides += [(x1, y2, cut[0], y2 + ring), (cut[1], y2, x2, y2 + ring)]
     metal = []
-    for i, (a, b, c, d) in enumerate(sides):
-        rect(cell, "Activ", a, b, c, d)
-        metal.append(rect(cell, "Metal1", a, b, c, d))
-        side_cuts(cell, a, b, c, d, ring, rows, along_x=i >= 2)
+    for i, (sx1, sy1, sx2, sy2) in enumerate(sides):
+        rect(cell, "Activ", sx1, sy1, sx2, sy2)
+        metal.append(rect(cell, "Metal1", sx1, sy1, sx2, sy2))
+        side_cuts(cell, sx1, sy1, sx2, sy2, ring, rows, along_x=i >= 2)
     if psd:
         layout = cell.layout()
         outer = kdb.DBox(x1 - ring - psd_over, y1 - ring - psd_over,
@@ -72,7 +72,7 @@ def draw_ring(cell: kdb.Cell, x1, y1, x2, y2, ring=0.5, rows=1, psd=True, cut=No
     return metal
 
 
-def side_cuts(cell, a, b, c, d, ring, rows, along_x):
+def side_cuts(cell, x1, y1, x2, y2, ring, rows, along_x):
     """ROWS of contacts across one side of the ring, in columns along it.
 
     Past four rows the columns stand Cnt.b1 apart, which the rule asks in one direction only, so
@@ -84,13 +84,13 @@ def side_cuts(cell, a, b, c, d, ring, rows, along_x):
     if along_x:
         # the top and bottom sides keep their columns one space clear of the corner contacts
         end = along + edge
-        if c - a < size + 2 * end - 1e-9:
+        if x2 - x1 < size + 2 * end - 1e-9:
             return  # too short for a cut, so tied through the contacted sides
-        xs = array_in(a, b, c, d, size, along, end, across)
-        ys = array_in(a, b, c, d, size, space, end, across)
+        xs = array_in(x1, y1, x2, y2, size, along, end, across)
+        ys = array_in(x1, y1, x2, y2, size, space, end, across)
     else:
-        xs = array_in(a, b, c, d, size, space, across)
-        ys = array_in(a, b, c, d, size, along, across)
+        xs = array_in(x1, y1, x2, y2, size, space, across)
+        ys = array_in(x1, y1, x2, y2, size, along, across)
     centres_x = sorted({x for x, _ in xs})
     centres_y = sorted({y for _, y in ys})
     for cx in centres_x:
@@ -101,9 +101,8 @@ def side_cuts(cell, a, b, c, d, ring, rows, along_x):
 @entry("guard_ring")
 def guard_ring(params: GuardRingParams, layout: kdb.Layout) -> Primitive:
     cell = layout.create_cell(params.name)
-    w, h, r = params.width, params.height, params.ring
-    metal = draw_ring(cell, 0, 0, w, h, r, params.rows)
+    metal = draw_ring(cell, 0, 0, params.width, params.height, params.ring, params.rows)
     pins = []
-    pin_on_wire(cell, pins, "VSS", "Metal1", metal[0], size=min(0.3, r))
+    pin_on_wire(cell, pins, "VSS", "Metal1", metal[0], size=min(0.3, params.ring))
     subckt = f".subckt {params.name} VSS\n.ends {params.name}\n"
     return Primitive(cell=cell, subckt=subckt, pins=pins, area_um2=area_um2(cell))

@@ -99,7 +99,7 @@ def hbt_array(params: HbtArrayParams, layout: kdb.Layout) -> Primitive:
         strap = rect(cell, "Metal2", bx1, b_high - BUS, bx2, min(base.top, emitter.bottom - wide_gap))
         if not params.one_base:
             pin_on_wire(cell, pins, f"B{i + 1}", "Metal2", strap)
-        # emitter up to Metal4 and down past the base bus
+        # emitter up to Metal4
         ex1, ex2 = emitter.left + dx, emitter.right + dx
         cuts(cell, "Via2", ex1, emitter.bottom, ex2, emitter.top)
         rect(cell, "Metal3", ex1, emitter.bottom, ex2, emitter.top)
@@ -117,7 +117,7 @@ def hbt_array(params: HbtArrayParams, layout: kdb.Layout) -> Primitive:
         gx1, gy1 = left - GUARD_GAP, e_high - BUS - GUARD_GAP
         gx2, gy2 = right + GUARD_GAP, c_low + BUS + GUARD_GAP
         draw_ring(cell, snap(gx1), snap(gy1), snap(gx2), snap(gy2), 0.5, 1)
-        # tie the guard ring to the device ring on Metal1
+        # guard ring to device ring
         rect(cell, "Metal1", snap(gx1) - 0.5, -0.5, left + RING, 0.5)
 
     lines = [f".subckt {params.name} C {' '.join(params.base_names())} E VSS"]

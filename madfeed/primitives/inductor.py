@@ -18,9 +18,9 @@ from madfeed.primitives.guard_ring import draw_ring
 RING_GAP = 1.0  # ring inside edge to the IND keep-out, um
 RING = 0.5
 CUT = 2.0  # opening in the ring, so it is no shorted turn
-STUB = 2.0  # TopMetal2 below each lead, TM2.a wide, holding the pin
-W_DRAWN = 29.99  # widest track without slits, Slt.c.TM2
-KEEP_OUT = 400.0  # widest no-fill area across, GFil.i
+STUB = kit.rule("TM2_a")  # TopMetal2 below each lead, holding the pin
+W_DRAWN = round(kit.rule("Slt_c") - 2 * GRID, 6)  # widest track without slits, on the inductor2 grid
+KEEP_OUT = kit.rule("GFil_i")  # widest no-fill area across
 
 
 @dataclass(frozen=True)
@@ -33,9 +33,9 @@ class InductorParams:
     name: str = "spiral"
 
     def __post_init__(self):
-        # A 30 um track needs slits (Slt.c.TM2), which the kit's LVS deck would read as a narrower w.
-        # The PCell covers its keep-out with no-fill layers, which GFil.i holds to 400 um across, so
-        # the turns and the greatest d follow from w and s.
+        # A track as wide as Slt.c needs slits, which the kit's LVS deck would read as a narrower w.
+        # The PCell covers its keep-out with no-fill layers, which GFil.i limits in size, so the
+        # turns and the greatest d follow from w and s.
         check_length("w", self.w, W_MIN, W_DRAWN)
         check_length("s", self.s, S_MIN, S_MAX)
         check_count("turns", self.turns, TURNS_MIN, TURNS_MAX)
@@ -75,7 +75,7 @@ def keep_out(w: float, s: float, d: float, turns: int) -> float:
 def route_inductance(routes: dict, plane: str | None = None) -> float:
     """The LA route walked towards the spiral and the LB route away from it, as one path, in H.
 
-    ROUTES maps LA and LB to (start, end, width) in um of a straight TopMetal2 run; PLANE names a
+    ROUTES maps LA and LB to (start, end, width) in um of a straight TopMetal2 run. PLANE names a
     ground metal below, whose return is taken as the route's image.
     """
     bottom, thickness = partial.metal_stack()["TopMetal2"]
@@ -143,7 +143,7 @@ def inductor(params: InductorParams, layout: kdb.Layout) -> Primitive:
     # the stubs are the route from the spiral to its pins, as extraction reads it
     lroute = route_inductance(routes)
 
-    # RING WITH ONE CUT AT THE TOP
+    # RING, CUT AT THE TOP
     if params.ring:
         x1, y1 = keep_out.left - RING_GAP, keep_out.bottom - RING_GAP
         x2, y2 = keep_out.right + RING_GAP, keep_out.top + RING_GAP

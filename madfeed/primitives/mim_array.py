@@ -49,7 +49,7 @@ def mim_array(params: MimArrayParams, layout: kdb.Layout) -> Primitive:
     step_y = snap(params.l + gap)
     span_x = (params.columns - 1) * step_x
 
-    # SHIFT SO THE TOP PLATE CENTRE SITS ON A TOPMETAL1 TRACK
+    # TOP PLATE ON A TRACK
     _, pitch, offset = kit.tracks()["TopMetal1"]
     centre = (plate.left + plate.right + span_x) / 2
     dx = snap(offset + pitch * round((centre - offset) / pitch) - centre)

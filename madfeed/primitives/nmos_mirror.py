@@ -31,15 +31,16 @@ class NmosMirrorParams:
     name: str = "mirror"
 
     def __post_init__(self):
-        check_length("w", self.w, 0.15, 100.0)
-        check_length("l", self.l, 0.13, 10.0)
+        least_finger = rule("Act_a")
+        check_length("w", self.w, least_finger, 100.0)
+        check_length("l", self.l, rule("Gat_a"), 10.0)
         check_count("ng", self.ng, 1, 32)
         check_count("ratio", self.ratio, 1, 16)
         check_count("dummies", self.dummies, 0, 4)
         finger = self.w / self.ng
-        if finger < 0.15 - 1e-9:
+        if finger < least_finger - 1e-9:
             raise ValueError(f"w = {self.w} um over ng = {self.ng} gives {finger:.4f} um fingers, "
-                             f"under the 0.15 um minimum")
+                             f"under the {least_finger} um minimum of Act.a")
         if not on_grid(finger, GRID):
             raise ValueError(f"w = {self.w} um over ng = {self.ng} gives {finger:.5f} um fingers, "
                              f"off the {GRID} um grid")
@@ -100,28 +101,28 @@ def nmos_mirror(params: NmosMirrorParams, layout: kdb.Layout) -> Primitive:
             bx1, bx2 = dummy_x1 + dx, dummy_x2 + dx
             rect(cell, "GatPoly", bx1, bar_y1, bx2, bar_y1 + BAR)
             cuts(cell, "Cont", bx1, bar_y1, bx2, bar_y1 + BAR, margin=rule("Cnt_d"))
-            s = strips[0]
-            rect(cell, "Metal1", s.left + dx, gate_y1, bx2, gate_top)
-            rect(cell, "Metal1", s.left + dx, s.top - 0.1, s.right + dx, gate_top)
+            strip = strips[0]
+            rect(cell, "Metal1", strip.left + dx, gate_y1, bx2, gate_top)
+            rect(cell, "Metal1", strip.left + dx, strip.top - 0.1, strip.right + dx, gate_top)
         else:
             active_x.append((gx1, gx2))
-        for i, s in enumerate(strips):
+        for i, strip in enumerate(strips):
             net = "VSS" if role == "D" or i % 2 == 0 else ("REF" if role == "R" else "OUT")
-            x0 = s.center().x + dx
+            x0 = strip.center().x + dx
             sx1, sx2 = snap(x0 - STRIP / 2), snap(x0 + STRIP / 2)
             rect(cell, "Metal1", sx1, strip_y1, sx2, wf)
-            cuts(cell, "Via1", sx1, 0.0, sx2, wf, margin=0.05)
+            cuts(cell, "Via1", sx1, 0.0, sx2, wf, margin=rule("V1_c1"))
             y_bus = bus_y[net]
             rect(cell, "Metal2", sx1, y_bus - BUS / 2, sx2, wf)
-            cuts(cell, "Via2", sx1, y_bus - BUS / 2, sx2, y_bus + BUS / 2, margin=0.05)
+            cuts(cell, "Via2", sx1, y_bus - BUS / 2, sx2, y_bus + BUS / 2, margin=rule("Vn_c1"))
 
-    # GATE BAR OVER THE ACTIVE UNITS
+    # GATE BAR OVER ACTIVE UNITS
     ax1, ax2 = active_x[0][0], active_x[-1][1]
     rect(cell, "GatPoly", ax1, bar_y1, ax2, bar_y1 + BAR)
     cuts(cell, "Cont", ax1, bar_y1, ax2, bar_y1 + BAR, margin=rule("Cnt_d"))
     rect(cell, "Metal1", ax1, gate_y1, ax2, gate_top)
 
-    # GATE TO REFERENCE DRAIN, UP AND ROUND THE LEFT END
+    # GATE TO REFERENCE DRAIN
     left = -1.2
     right = snap((len(sequence) - 1) * pitch + activ.right + 1.2)
     via_x1 = snap(ax1)
@@ -142,7 +143,7 @@ def nmos_mirror(params: NmosMirrorParams, layout: kdb.Layout) -> Primitive:
         x1 = left if net == "REF" else left + 0.8
         wires[net] = rect(cell, "Metal3", x1, y - BUS / 2, right, y + BUS / 2)
 
-    # BODY RING, TIED TO THE VSS BUS AT THE RIGHT
+    # BODY RING TO VSS BUS
     rx1, ry1 = snap(left - RING_GAP), snap(bus_y["OUT"] - BUS / 2 - RING_GAP)
     rx2, ry2 = snap(right + RING_GAP), snap(gate_bus_y + BUS / 2 + RING_GAP)
     ring = draw_ring(cell, rx1, ry1, rx2, ry2, 0.5, 1)

@@ -17,7 +17,7 @@ SAFE_PS = (0.36, 0.7)  # bend spacings the PCell draws clean: up to the first, f
 BODY_GAP = 1.0  # PolyRes to PolyRes between segments, um
 LEAD = 0.8  # Metal1 and Metal2 leads and buses, tall enough to hold a track
 LEAD_GAP = 0.3  # between leads and buses on one metal
-LEAD_WIDE = 10.0  # widest lead, so no gap of LEAD_GAP meets the wide-metal spacing M1.f or Mn.f
+LEAD_WIDE = kit.rule("M1_f_w")  # widest lead, so no gap of LEAD_GAP meets the wide-metal spacing M1.f or Mn.f
 TIE_GAP = 0.6  # EXTBlock to the tie's Activ
 RING_GAP = 1.0
 
@@ -112,13 +112,13 @@ def resistor_string(params: ResistorStringParams, layout: kdb.Layout) -> Primiti
     first, second = terminals(layout, device)
     folded = abs(first.bottom - second.bottom) < 1e-6  # both heads at the bottom
     pitch = snap(body.width() + BODY_GAP)
-    n = params.segments
+    count = params.segments
 
     # SEGMENTS
-    for i in range(n):
+    for i in range(count):
         cell.insert(kdb.DCellInstArray(device.cell_index(), kdb.DTrans(i * pitch, 0)))
-    low = [shifted(first, i * pitch) for i in range(n)]
-    high = [shifted(second, i * pitch) for i in range(n)]
+    low = [shifted(first, i * pitch) for i in range(count)]
+    high = [shifted(second, i * pitch) for i in range(count)]
     bottom = min(first.bottom, block.bottom)
     top = max(second.top, block.top)
     pins = []
@@ -137,22 +137,22 @@ def resistor_string(params: ResistorStringParams, layout: kdb.Layout) -> Primiti
 
     if params.connection == "series":
         # JOINS, ALTERNATE ENDS UNLESS FOLDED
-        nets = ["A"] + [f"n{i + 1}" for i in range(n - 1)] + ["B"]
-        for i in range(n - 1):
+        nets = ["A"] + [f"n{i + 1}" for i in range(count - 1)] + ["B"]
+        for i in range(count - 1):
             if folded:
-                a, c = high[i], low[i + 1]
+                left_head, right_head = high[i], low[i + 1]
             elif i % 2 == 0:
-                a, c = high[i], high[i + 1]
+                left_head, right_head = high[i], high[i + 1]
             else:
-                a, c = low[i], low[i + 1]
-            rect(cell, "Metal1", a.left, a.bottom, c.right, a.top)
-        for i in range(n):
+                left_head, right_head = low[i], low[i + 1]
+            rect(cell, "Metal1", left_head.left, left_head.bottom, right_head.right, left_head.top)
+        for i in range(count):
             lines.append(params.device_line(i + 1, nets[i], nets[i + 1]))
         start = lead_down(low[0], down)
         pin_on_wire(cell, pins, "A", "Metal1", kdb.DBox(start.left, down, start.right, down + LEAD))
         if folded:
             end_head, at_top = high[-1], False
-        elif n % 2 == 1:
+        elif count % 2 == 1:
             end_head, at_top = high[-1], True
         else:
             end_head, at_top = low[-1], False
@@ -164,7 +164,7 @@ def resistor_string(params: ResistorStringParams, layout: kdb.Layout) -> Primiti
             pin_on_wire(cell, pins, "B", "Metal1", kdb.DBox(end.left, down, end.right, down + LEAD))
         lowest = down
     else:
-        for i in range(n):
+        for i in range(count):
             lines.append(params.device_line(i + 1, "A", "B"))
         a_bus = rect(cell, "Metal1", low[0].left, down, low[-1].right, down + LEAD)
         for head in low:
@@ -176,7 +176,7 @@ def resistor_string(params: ResistorStringParams, layout: kdb.Layout) -> Primiti
             pin_on_wire(cell, pins, "B", "Metal1", b_bus)
             lowest = down
         else:
-            # second heads drop on Metal2 past the A bus to their own bus
+            # second heads down on Metal2
             b_low = snap(down - LEAD_GAP - LEAD)
             via_y = snap(down + LEAD + LEAD_GAP)
             for head in high:
@@ -193,7 +193,7 @@ def resistor_string(params: ResistorStringParams, layout: kdb.Layout) -> Primiti
 
     # SUBSTRATE TIE
     left = block.left
-    right = block.right + (n - 1) * pitch
+    right = block.right + (count - 1) * pitch
     highest = up if any(p.box.top > top for p in pins) else top
     if params.guard:
         ring = draw_ring(cell, snap(left - RING_GAP), snap(lowest - RING_GAP),

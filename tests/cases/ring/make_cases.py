@@ -2,7 +2,7 @@ import json
 import sys
 from pathlib import Path
 
-import klayout.db as db
+import klayout.db as kdb
 
 # Layer numbers are written out here, not read through madfeed.kit, so a wrong name there shows up.
 GDS = {
@@ -20,11 +20,11 @@ PITCH = 0.34
 LABEL_Y = 3.5  # VSS label on the left side, clear of every gap
 
 
-def box(x1, y1, x2, y2) -> db.Region:
-    return db.Region(db.DBox(x1, y1, x2, y2).to_itype(DBU))
+def box(x1, y1, x2, y2) -> kdb.Region:
+    return kdb.Region(kdb.DBox(x1, y1, x2, y2).to_itype(DBU))
 
 
-def across(side, length, at=0.0) -> db.Region:
+def across(side, length, at=0.0) -> kdb.Region:
     """A box that cuts the ring on SIDE over LENGTH um centred at AT."""
     low, high = INNER - 1, INNER + WIDTH + 1
     half = length / 2
@@ -36,7 +36,7 @@ def across(side, length, at=0.0) -> db.Region:
     }[side]
 
 
-def side_box(side) -> db.Region:
+def side_box(side) -> kdb.Region:
     """The whole of one side, corners included."""
     outer = INNER + WIDTH
     return {
@@ -45,28 +45,28 @@ def side_box(side) -> db.Region:
     }[side]
 
 
-def contacts(space=0.18) -> db.Region:
-    """A row of cuts along the ring; on the right side a run of SPACE um between two cuts at y 0."""
-    cuts = db.Region()
+def contacts(space=0.18) -> kdb.Region:
+    """A row of cuts along the ring, with a run of SPACE um between two cuts at y 0 on the right side."""
+    cuts = kdb.Region()
     steps = int((2 * CENTRE) / PITCH)
     for k in range(steps + 1):
         t = -CENTRE + k * PITCH
         for x, y in ((t, CENTRE), (t, -CENTRE), (-CENTRE, t)):
-            cuts.insert(db.DBox(x - CUT / 2, y - CUT / 2, x + CUT / 2, y + CUT / 2).to_itype(DBU))
+            cuts.insert(kdb.DBox(x - CUT / 2, y - CUT / 2, x + CUT / 2, y + CUT / 2).to_itype(DBU))
     for sign in (1, -1):
         y = sign * (space / 2 + CUT / 2)
         while abs(y) <= CENTRE - PITCH / 2:
-            cuts.insert(db.DBox(CENTRE - CUT / 2, y - CUT / 2, CENTRE + CUT / 2,
-                                y + CUT / 2).to_itype(DBU))
+            cuts.insert(kdb.DBox(CENTRE - CUT / 2, y - CUT / 2, CENTRE + CUT / 2,
+                                 y + CUT / 2).to_itype(DBU))
             y += sign * PITCH
     return cuts
 
 
 def ring(gaps=(), no_metal=None, no_activ=None, space=0.18) -> dict:
-    """Layer regions of a contacted ring; GAPS cut every layer, the others one layer each."""
+    """Layer regions of a contacted ring. GAPS cut every layer, the others one layer each."""
     outer = INNER + WIDTH
     shape = box(-outer, -outer, outer, outer) - box(-INNER, -INNER, INNER, INNER)
-    cut = db.Region()
+    cut = kdb.Region()
     for gap in gaps:
         cut += gap
     layers = {
@@ -83,14 +83,14 @@ def ring(gaps=(), no_metal=None, no_activ=None, space=0.18) -> dict:
 
 
 def label(layers, layer="Metal1", x=-CENTRE, y=LABEL_Y):
-    layers.setdefault(f"{layer}.pin", db.Region()).insert(
-        db.DBox(x - 0.15, y - 0.15, x + 0.15, y + 0.15).to_itype(DBU))
+    layers.setdefault(f"{layer}.pin", kdb.Region()).insert(
+        kdb.DBox(x - 0.15, y - 0.15, x + 0.15, y + 0.15).to_itype(DBU))
     layers.setdefault("texts", []).append((f"{layer}.pin", x, y))
     return layers
 
 
 def add(layers, name, region):
-    layers[name] = layers.get(name, db.Region()) + region
+    layers[name] = layers.get(name, kdb.Region()) + region
     return layers
 
 
@@ -193,7 +193,7 @@ CASES = {
 
 
 def write(folder: Path, name: str, kind: str, ringed: bool, layers: dict):
-    layout = db.Layout()
+    layout = kdb.Layout()
     layout.dbu = DBU
     top = layout.create_cell(name)
     for layer, region in layers.items():
@@ -201,7 +201,7 @@ def write(folder: Path, name: str, kind: str, ringed: bool, layers: dict):
             continue
         top.shapes(layout.layer(*GDS[layer])).insert(region.merged())
     for layer, x, y in layers.get("texts", []):
-        top.shapes(layout.layer(*GDS[layer])).insert(db.DText("VSS", db.DTrans(db.DVector(x, y))))
+        top.shapes(layout.layer(*GDS[layer])).insert(kdb.DText("VSS", kdb.DTrans(kdb.DVector(x, y))))
     (folder / "gds").mkdir(parents=True, exist_ok=True)
     (folder / "cells").mkdir(parents=True, exist_ok=True)
     layout.write(str(folder / "gds" / f"{name}.gds"))

@@ -1,7 +1,7 @@
 import sys
 from pathlib import Path
 
-import klayout.db as db
+import klayout.db as kdb
 
 # Layer numbers are written out here, not read through madfeed.kit, so a wrong name there shows up.
 GDS = {
@@ -12,14 +12,14 @@ GDS = {
 
 
 def new_layout():
-    layout = db.Layout()
+    layout = kdb.Layout()
     layout.dbu = 0.001
     return layout
 
 
 def draw(layout, cell, shapes):
     for name, x1, y1, x2, y2 in shapes:
-        cell.shapes(layout.layer(*GDS[name])).insert(db.DBox(x1, y1, x2, y2))
+        cell.shapes(layout.layer(*GDS[name])).insert(kdb.DBox(x1, y1, x2, y2))
 
 
 def flat(shapes):
@@ -75,7 +75,7 @@ def mirrored(shapes):
 
 def notch():
     layout = new_layout()
-    shape = db.Region(db.Box(0, 0, 1030, 3000)) - db.Region(db.Box(400, 1000, 630, 3000))
+    shape = kdb.Region(kdb.Box(0, 0, 1030, 3000)) - kdb.Region(kdb.Box(400, 1000, 630, 3000))
     layout.create_cell("TOP").shapes(layout.layer(*GDS["Metal2"])).insert(shape)  # two 0.4 um arms, 0.23 um slot
     return layout
 
@@ -85,7 +85,7 @@ def hierarchy():
     top = layout.create_cell("TOP")
     child = layout.create_cell("LINES")
     draw(layout, child, beside("Metal2", 0.4, 0.23, 1.2))
-    top.insert(db.DCellInstArray(child.cell_index(), db.DTrans(100.0, 50.0)))
+    top.insert(kdb.DCellInstArray(child.cell_index(), kdb.DTrans(100.0, 50.0)))
     return layout
 
 
