@@ -201,11 +201,11 @@ def test_netlist_feeds_the_lna_from_vdd_and_writes_each_file(netlist):
     written = re.findall(r"^wrdata (\S+)", netlist, re.M)
     wanted = [POST.AC_FILE] + [POST.wave_file(s, p) for s in PLAN.spacings_hz for p in PLAN.powers_dbm]
     assert written == wanted
-    # a fixed step: the maximum step is the output step, 2 ps, and every run stops at settle plus window
+    # a fixed step: the maximum step is the output step, 1 ps, and every run stops at settle plus window
     runs = re.findall(r"^tran (\S+) (\S+) (\S+) (\S+)$", netlist, re.M)
     stops = [20e-9 + 200e-9] * 2 + [20e-9 + 20e-9] * 2
     assert [float(stop) for _, stop, _, _ in runs] == pytest.approx(stops)
-    assert all(float(step) == float(largest) == 2e-12 for step, _, _, largest in runs)
+    assert all(float(step) == float(largest) == 1e-12 for step, _, _, largest in runs)
 
 
 def test_plan_puts_every_line_on_a_bin():
@@ -348,9 +348,10 @@ def test_synthetic_slopes_give_least_and_greatest(tmp_path, slopes):
     ({"fundamental_slope": 0.91}, None),
     ({"fundamental_slope": 0.89}, "fundamental's slope is 0.89"),
     ({"fundamental_slope": 1.11}, "fundamental's slope is 1.11"),
-    ({"ac_offset_db": 0.0095}, None),
-    ({"ac_offset_db": 0.0105}, "off the ac gain"),
-    ({"ac_offset_db": -0.0105}, "off the ac gain"),
+    ({"ac_offset_db": 0.00095}, None),
+    ({"ac_offset_db": -0.00095}, None),
+    ({"ac_offset_db": 0.00105}, "off the ac gain"),
+    ({"ac_offset_db": -0.00105}, "off the ac gain"),
     ({"floor_margin_db": 20.5}, None),
     ({"floor_margin_db": 19.5}, "noise floor"),
     ({"source_error_db": 0.0009}, None),
@@ -478,7 +479,7 @@ def test_cubic_with_memory_picks_the_lowest_product(netlist, tmp_path, worst):
 
 def test_sharp_resonance_fails_the_gain_check(netlist, tmp_path):
     # A series LC of Q 30 resonant at 5.85 GHz before the load. The trapezoidal rule at the fixed
-    # 2 ps step shifts 6 GHz by about 0.05 %, which moves this response by about 0.1 dB, so the
+    # 1 ps step runs 6 GHz about 0.012 % high, which moved this response by 0.025 to 0.03 dB, so the
     # bench cannot measure such a device and must say so rather than print its IIP3.
     inductance = 30 * 2 * Z0 / (2 * math.pi * 5.85e9)
     capacitance = 1 / ((2 * math.pi * 5.85e9) ** 2 * inductance)
@@ -523,10 +524,13 @@ def test_damaged_bench_output_fails(plain_run, tmp_path, damage, says):
 
 # THE LNA ITSELF
 
-def test_lna_bench_at_tt(netlist, tmp_path):
+def lna_cell() -> str:
     assert LNA_NETLIST.is_file(), f"{LNA_NETLIST.relative_to(ROOT)} is not built; run make"
-    cell = f".include {INDUCTOR_LIBRARY}\n{LNA_NETLIST.read_text()}"
-    result = run_bench(netlist, cell, tmp_path)
+    return f".include {INDUCTOR_LIBRARY}\n{LNA_NETLIST.read_text()}"
+
+
+def test_lna_bench_at_tt(netlist, tmp_path):
+    result = run_bench(netlist, lna_cell(), tmp_path)
     found = figures_of(result)
     differences = [float(value) for value in re.findall(r"difference ([-+]\d+\.\d+) dB", result.stdout)]
     assert len(differences) == 4, result.stdout
@@ -534,3 +538,36 @@ def test_lna_bench_at_tt(netlist, tmp_path):
     assert math.isfinite(found["iip3_dbm"])
     assert 2.8 <= found["ip3_slope_min"] <= found["ip3_slope_max"] <= 3.2
     print(result.stdout)
+
+
+def sp_deck(cell: str, corner: str) -> str:
+    """S21 of CELL between 50 ohm ports, on the points of the bench's ac sweep."""
+    points, start, stop = PLAN.ac_sweep()
+    chosen = spice.corner(corner)
+    return "\n".join([
+        f"S21 of the LNA on the ip3 bench's sweep at {corner}", spice.model_lines(corner),
+        f".temp {chosen.temp:g}", cell, "X1 in out vdd 0 lna", f"VDD vdd 0 {chosen.vdd:g}",
+        f"VP1 in 0 dc 0 ac 1 portnum 1 z0 {Z0:g}", f"VP2 out 0 dc 0 ac 1 portnum 2 z0 {Z0:g}", ".control",
+        "set wr_singlescale", "set wr_vecnames", f"sp lin {points} {start:.9e} {stop:.9e}",
+        "wrdata s21.txt s_2_1", ".endc", ".end", ""])
+
+
+@pytest.mark.parametrize("corner", ["tt", "slow_hot", "fast_cold"])
+def test_lna_ac_gain_is_half_of_sp_s21_at_the_tones(netlist, tmp_path, corner):
+    # The gain check holds the transient against the bench's ac sweep, which drives 1 V behind 50 ohm
+    # into a 50 ohm load. That is S21 / 2 of the 50 ohm two-port, so the check stands for one against .sp.
+    bench_vdd = float(re.search(r"^\.param vdd=(\S+)$", netlist, re.M)[1])
+    assert spice.corner(corner).vdd == pytest.approx(bench_vdd)
+    head, _, rest = bench_deck(netlist, lna_cell(), corner).partition("destroy all")
+    spice.run(head + rest[rest.index(".endc"):], tmp_path / "ac", "tb_ip3")
+    spice.run(sp_deck(lna_cell(), corner), tmp_path / "sp", "sp")
+
+    frequencies = [line for spacing in PLAN.spacings_hz for line in PLAN.tones(spacing)]
+    ac = POST.ac_gains(tmp_path / "ac" / POST.AC_FILE, frequencies)
+    table = POST.read_table(tmp_path / "sp" / "s21.txt", ("frequency", "s_2_1", "s_2_1"))
+    for frequency in frequencies:
+        index = np.flatnonzero(np.abs(table[:, 0] - frequency) <= 1.0)
+        assert index.size == 1, f"{frequency / 1e9:.6f} GHz is not a single point of the sp sweep"
+        s21 = abs(complex(table[index[0], 1], table[index[0], 2]))
+        assert s21 > 1.5  # the LNA's gain, so a port left open or swapped shows
+        assert 20 * math.log10(ac[frequency] / (s21 / 2)) == pytest.approx(0, abs=1e-5), frequency

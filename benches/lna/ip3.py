@@ -14,7 +14,10 @@ WAVE_COLUMNS = ("time", "v(s)", "v(out)")
 AC_COLUMNS = ("frequency", "v(out)", "v(out)")
 
 # LIMITS
-GAIN_TOLERANCE_DB = 0.01  # small-signal gain of the transient against ac
+# With the HBTs' self-heating on, the transient's gain reads 0.00055 to 0.00064 dB over ac at the three
+# corners, and within 0.00003 dB of it with selft=0. No step, reltol, settling or nodeset removes that,
+# so this bound has about 0.0001 dB of room at fast_cold.
+GAIN_TOLERANCE_DB = 0.001  # small-signal gain of the transient against ac, which is S21 / 2
 SLOPE_TOLERANCE = 0.2  # IM3 slope against 3 dB/dB
 FUNDAMENTAL_SLOPE_TOLERANCE = 0.1  # fundamental slope against 1 dB/dB
 FLOOR_MARGIN_DB = 20.0  # each line over the highest empty bin near it
@@ -36,8 +39,10 @@ class Plan:
     spacings_hz: tuple = (10e6, 100e6)
     windows_s: tuple = (200e-9, 20e-9)  # the shortest window holding whole periods of every line
     powers_dbm: tuple = (-40.0, -34.0)  # per tone, available from the source
-    settle_s: float = 20e-9  # IIP3 after 5, 10, 20 and 60 ns of settling agreed within 0.02 dB
-    step_s: float = 2e-12  # fixed steps of 1, 2 and 4 ps agreed within 0.002 dB
+    settle_s: float = 20e-9  # at fast_cold, 20 and 200 ns gave the 100 MHz IIP3 within 0.001 dB
+    # The trapezoidal rule runs a tone at f as the circuit at f (1 + (pi f h)^2 / 3), 2.8 MHz high at
+    # 6 GHz for a 2 ps step. Going to 1 ps took 0.0003 dB off the gain check at fast_cold.
+    step_s: float = 1e-12
     ac_points: int = 61
     ac_span_hz: float = 300e6  # 5 MHz apart, so every line of both spacings is a point
 
@@ -235,11 +240,11 @@ def measure(folder, plan=PLAN):
                 raise Ip3Error(f"{label}: the small-signal gain at {frequency / 1e9:.6f} GHz extrapolates to "
                                f"{gain:.4e}, so the two powers are far from small-signal")
             error_db = 20 * math.log10(gain / ac[frequency])
-            notes.append(f"{label} gain at {frequency / 1e9:.6f} GHz: transient {20 * math.log10(gain):.4f} "
-                         f"dB, ac {20 * math.log10(ac[frequency]):.4f} dB, difference {error_db:+.4f} dB")
+            notes.append(f"{label} gain at {frequency / 1e9:.6f} GHz: transient {20 * math.log10(gain):.5f} "
+                         f"dB, ac {20 * math.log10(ac[frequency]):.5f} dB, difference {error_db:+.5f} dB")
             if abs(error_db) > GAIN_TOLERANCE_DB:
                 raise Ip3Error(f"{label}: the transient's small-signal gain at {frequency / 1e9:.6f} GHz is "
-                               f"{error_db:+.4f} dB off the ac gain, beyond {GAIN_TOLERANCE_DB} dB")
+                               f"{error_db:+.5f} dB off the ac gain, beyond {GAIN_TOLERANCE_DB} dB")
 
         for product, tone in (("lower", "f1"), ("upper", "f2")):
             fundamental = {power: load_dbm(runs[power][tone]) for power in plan.powers_dbm}
