@@ -47,6 +47,15 @@ swing after 5 ns, and the supply and Q2 currents settle within 1e-5 of the opera
 supply sweep from 0 V, ramps of 1 ns and 1 us and a release of the bias nodes from 0 V, at every
 corner (limits 0.1 and 1%).
 
+The IIP3 row is judged on the single-point figure at -40 dBm, -40 + (P1 - P3) / 2, which assumes
+slopes of exactly 1 and 3. The ``ip3`` bench also prints the intercept of the lines through its two
+powers (-40 and -34 dBm), ``iip3_extrapolated_dbm``. That figure reads -5.13, -5.26 and -5.23 dBm
+at tt, slow_hot and fast_cold, below the row's limit, because the IM3 slopes come out 3.02 to 3.04
+and the fundamental compresses slightly. At slow_hot, (P1 - P3) is 70.31 dB for the 100 MHz upper
+product, and dividing it by the measured slope difference of 2.024 instead of 2 lowers the figure
+by 0.41 dB. These figures are from ``signoff sim signoff/lna.toml ip3 --schematic --corner C`` at
+the bench's 1 ps step, which reads the single-point figures of the table above to within 0.01 dB.
+
 Bias point
 ----------
 

@@ -237,7 +237,9 @@ QR3, fed by RR3 from VDD, through RBQ3 to Q3's base. We ran it in two forms.
   raises NF to 6.58 and 6.99 dB. The IIP3 model on this netlist reads -13.95 dBm at slow_hot against
   -13.89 dBm from the bench, with the buffer alone nonlinear at -13.6 dBm. The undegenerated Q3
   therefore sets the figure. The ``ip3`` bench did not read IIP3 at tt and fast_cold for these variants, because its
-  transient's small-signal gain differed from the ac gain by 0.011 to 0.043 dB, beyond its 0.01 dB.
+  transient's small-signal gain differed from the ac gain by 0.011 to 0.043 dB, beyond the 0.01 dB
+  the bench then allowed. The bench now allows 0.001 dB at a 1 ps step, and these variants were
+  not run again.
 - ``common_emitter_grounded`` drops RE3 only. The diode, still degenerated, then mirrors into a bare
   Q3, and the current reaches 55 mA at fast_cold. It is kept in the trade as the reason for the
   form above.
