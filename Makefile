@@ -91,7 +91,7 @@ $(LNA_SHEETS) &: designs/lna.toml xschem/lna/make_lna.py xschem/sheet.py
 $(LNA_SMALL_SIGNAL) &: xschem/lna/make_benches.py xschem/sheet.py designs/lna.toml
 	$(PY) xschem/lna/make_benches.py
 
-$(LNA_STABILITY) &: xschem/lna/make_stability.py xschem/sheet.py
+$(LNA_STABILITY) &: xschem/lna/make_stability.py xschem/sheet.py benches/lna/ringing.py
 	$(PY) xschem/lna/make_stability.py
 
 # the tones, powers and window of the deck come from the post script

@@ -47,8 +47,9 @@ PROJECT_ROWS = {**KICK_ROWS, **STARTUP_ROWS}
 
 STABILITY_FIGURES = ("mu_min",)
 RINGING_FIGURES = tuple(name.partition(".")[2] for name in KICK_ROWS) + tuple(
-    f"early_{kick}_{place}_uv" for kick, _ in RINGING.KICKS for place in ("out", "node"))
-STARTUP_FIGURES = ("idd_op_ma", *(f"idd_{run}_ma" for run in STARTUP_RUNS),
+    f"{kind}_{kick}_{place}_{unit}" for kick, _ in RINGING.KICKS for place in ("out", "node")
+    for kind, unit in (("early", "uv"), ("freq", "ghz")))
+STARTUP_FIGURES = ("idd_op_ma", "held_mv", *(f"idd_{run}_ma" for run in STARTUP_RUNS),
                    *(name.partition(".")[2] for name in STARTUP_ROWS))
 
 LOOP_HELD = ("x1.ng", "x1.vb2", "x1.b2")  # the beta multiplier's NMOS gate and Q2's bias
@@ -262,66 +263,114 @@ def test_mu_min_picks_the_least_point(netlists, tmp_path, stand_in, edge_ghz):
 
 # RINGING BY HAND
 
-def tank_cell(ratio_b3, ratio_c1):
-    """A parallel RLC tank at c1 and at the buffer's b3, each ringing at 5 GHz and decaying to RATIO
-    between the windows. OUT is driven with the sum of both through OUT_OHM, and IN sees a resistor,
-    so that mu has no zero over zero."""
-    values = {}
-    for name, ratio in (("b3", ratio_b3), ("c1", ratio_c1)):
-        sigma = -math.log(ratio) / (RINGING.LATE[0] - RINGING.EARLY[0])
-        values[name] = 1 / (2 * TANK_FARAD * sigma)
-    tank = f"L1 {{node}} VSS {TANK_HENRY:.6g}\nC1 {{node}} VSS {TANK_FARAD:g}"
-    return "\n".join([
-        ".subckt tank TAP VSS", f"R1 b3 VSS {values['b3']:.6g}", tank.format(node="b3"), "ETAP TAP VSS b3 VSS 1", ".ends",
-        ".subckt lna IN OUT VDD VSS", f"R1 c1 VSS {values['c1']:.6g}", tank.format(node="c1"),
-        "XBUF tap VSS tank", "BOUT sum VSS V=v(tap)+v(c1)", f"ROUT sum OUT {OUT_OHM:g}", f"RIN IN VSS {OUT_OHM:g}",
-        ".ends"]), values
-
-
 TANK_FARAD = 1e-12
 OUT_OHM = 100.0
 OUT_SHARE = Z0 / (Z0 + OUT_OHM)  # of the sum, across the 50 ohm port
 TANK_HERTZ = 5e9
-TANK_HENRY = 1 / ((2 * math.pi * TANK_HERTZ) ** 2 * TANK_FARAD)
+SLOW_HERTZ = 0.5e9
 
 
-def tank_wave(time, ohm):
+def tank_sigma(ratio, hertz):
+    """The damping that leaves RATIO of a tank's ringing after PERIODS periods of its damped frequency."""
+    rate = -math.log(ratio) / (2 * math.pi * RINGING.PERIODS)
+    return rate * 2 * math.pi * hertz / math.sqrt(1 + rate ** 2)
+
+
+def damped_hertz(sigma, hertz):
+    return math.sqrt((2 * math.pi * hertz) ** 2 - sigma ** 2) / (2 * math.pi)
+
+
+def tank_cell(ratio_b3, ratio_c1, hertz=TANK_HERTZ):
+    """A parallel RLC tank at c1 and at the buffer's b3, each ringing at HERTZ and keeping RATIO after
+    PERIODS periods: a negative resistor for a ratio over 1, none for 1. OUT is driven with the sum of
+    both through OUT_OHM, and IN sees a resistor, so that mu has no zero over zero."""
+    henry = 1 / ((2 * math.pi * hertz) ** 2 * TANK_FARAD)
+    sigmas = {"b3": tank_sigma(ratio_b3, hertz), "c1": tank_sigma(ratio_c1, hertz)}
+
+    def tank(node):
+        lines = [f"L1 {node} VSS {henry:.6g}", f"C1 {node} VSS {TANK_FARAD:g}"]
+        if sigmas[node]:
+            lines.insert(0, f"R1 {node} VSS {1 / (2 * TANK_FARAD * sigmas[node]):.6g}")
+        return lines
+
+    return "\n".join([
+        ".subckt tank TAP VSS", *tank("b3"), "ETAP TAP VSS b3 VSS 1", ".ends",
+        ".subckt lna IN OUT VDD VSS", *tank("c1"),
+        "XBUF tap VSS tank", "BOUT sum VSS V=v(tap)+v(c1)", f"ROUT sum OUT {OUT_OHM:g}", f"RIN IN VSS {OUT_OHM:g}",
+        ".ends"]), sigmas
+
+
+def tank_wave(time, sigma, hertz):
     """The tank's voltage after the kick, as a current impulse of the kick's charge at its centre,
     scaled by the trapezoid's spectrum at the ringing frequency."""
-    omega = 2 * math.pi * TANK_HERTZ
-    sigma = 1 / (2 * ohm * TANK_FARAD)
-    damped = math.sqrt(omega ** 2 - sigma ** 2)
+    damped = 2 * math.pi * damped_hertz(sigma, hertz)
     charge = RINGING.KICK_AMPLITUDE * (RINGING.KICK_WIDTH + RINGING.KICK_EDGE)
-    spectrum = np.sinc(TANK_HERTZ * (RINGING.KICK_WIDTH + RINGING.KICK_EDGE)) * np.sinc(TANK_HERTZ * RINGING.KICK_EDGE)
+    spectrum = np.sinc(hertz * (RINGING.KICK_WIDTH + RINGING.KICK_EDGE)) * np.sinc(hertz * RINGING.KICK_EDGE)
     tau = time - (RINGING.KICK_DELAY + RINGING.KICK_EDGE + RINGING.KICK_WIDTH / 2)
     return charge / TANK_FARAD * spectrum * np.exp(-sigma * tau) * (
         np.cos(damped * tau) - sigma / damped * np.sin(damped * tau))
 
 
-def hand_rms(ohm, window):
-    grid = np.arange(*window, RINGING.STEP)
-    return float(np.sqrt(np.mean(tank_wave(grid, ohm) ** 2)))
+def hand_ringing(sigma, hertz, start):
+    """RMS of the tank's wave at its damped frequency over WINDOW periods from START, by the same
+    Hann-weighted projection after a quadratic fit as the script's."""
+    frequency = damped_hertz(sigma, hertz)
+    length = RINGING.WINDOW / frequency
+    grid = np.arange(start, start + length, RINGING.STEP)
+    wave = tank_wave(grid, sigma, hertz)
+    centred = (grid - grid.mean()) / length
+    rest = wave - np.polyval(np.polyfit(centred, wave, 2), centred)
+    weight = np.hanning(grid.size)
+    projection = np.sum(weight * rest * np.exp(-2j * math.pi * frequency * grid)) / np.sum(weight)
+    return float(2 * abs(projection) / math.sqrt(2))
 
 
-def test_ringing_of_two_tanks_by_hand(netlists, tmp_path):
-    cell, ohms = tank_cell(0.05, 0.2)
+@pytest.mark.parametrize("hertz", [TANK_HERTZ, SLOW_HERTZ], ids=["5ghz", "0.5ghz"])
+def test_ringing_of_two_tanks_by_hand(netlists, tmp_path, hertz):
+    cell, sigmas = tank_cell(0.05, 0.2, hertz)
     found, _ = run_stability(netlists, cell, tmp_path)
     for kick, ratio in (("b3", 0.05), ("c1", 0.2)):
-        early = hand_rms(ohms[kick], RINGING.EARLY)
-        assert hand_rms(ohms[kick], RINGING.LATE) / early == pytest.approx(ratio, rel=2e-3)
+        frequency = damped_hertz(sigmas[kick], hertz)
+        early = hand_ringing(sigmas[kick], hertz, RINGING.KICK_END)
+        late = hand_ringing(sigmas[kick], hertz, RINGING.KICK_END + RINGING.PERIODS / frequency)
+        assert late / early == pytest.approx(ratio, rel=1e-6)
         for place in ("out", "node"):
+            assert found[f"stability.freq_{kick}_{place}_ghz"] == pytest.approx(frequency / 1e9, rel=1e-3), \
+                (kick, place)
             assert found[f"stability.ringing_{kick}_{place}"] == pytest.approx(ratio, rel=0.01), (kick, place)
             share = OUT_SHARE if place == "out" else 1
             assert found[f"stability.early_{kick}_{place}_uv"] == pytest.approx(early * share * 1e6, rel=0.02), \
                 (kick, place)
 
 
+@pytest.mark.parametrize("hertz", [TANK_HERTZ, SLOW_HERTZ], ids=["5ghz", "0.5ghz"])
 @pytest.mark.parametrize("ratio_b3, ratio_c1", [(0.11, 0.09), (0.09, 0.11)])
-def test_ringing_just_past_the_row_limit(netlists, tmp_path, ratio_b3, ratio_c1):
-    cell, _ = tank_cell(ratio_b3, ratio_c1)
+def test_ringing_just_past_the_row_limit(netlists, tmp_path, ratio_b3, ratio_c1, hertz):
+    cell, _ = tank_cell(ratio_b3, ratio_c1, hertz)
     found, _ = run_stability(netlists, cell, tmp_path)
     late = "b3" if ratio_b3 > ratio_c1 else "c1"
     assert failed_rows(found, KICK_ROWS) == [f"stability.ringing_{late}_out", f"stability.ringing_{late}_node"]
+
+
+def test_slow_growing_and_undamped_tanks_are_flagged(netlists, tmp_path):
+    cell, _ = tank_cell(3.0, 1.0, SLOW_HERTZ)
+    found, _ = run_stability(netlists, cell, tmp_path)
+    print(f"\nslow tanks: {short(found)}")
+    assert failed_rows(found, KICK_ROWS) == list(KICK_ROWS)
+    for kick, ratio in (("b3", 3.0), ("c1", 1.0)):
+        for place in ("out", "node"):
+            assert found[f"stability.freq_{kick}_{place}_ghz"] == pytest.approx(SLOW_HERTZ / 1e9, rel=1e-3)
+            assert found[f"stability.ringing_{kick}_{place}"] == pytest.approx(ratio, rel=0.01), (kick, place)
+
+
+def test_well_damped_tanks_pass(netlists, tmp_path):
+    cell, sigmas = tank_cell(1e-3, 1e-4)
+    found, _ = run_stability(netlists, cell, tmp_path)
+    print(f"\nwell damped tanks: {short(found)}")
+    assert failed_rows(found, KICK_ROWS) == []
+    for kick, ratio in (("b3", 1e-3), ("c1", 1e-4)):
+        for place in ("out", "node"):
+            assert found[f"stability.ringing_{kick}_{place}"] == pytest.approx(ratio, rel=0.05), (kick, place)
 
 
 # RINGING SCRIPT INPUTS
@@ -331,31 +380,105 @@ def write_table(path, names, time, *waves):
     path.write_text("\n".join(rows) + "\n")
 
 
-def decaying(time, sigma, tail=0.0):
-    """A 7 GHz ringing that decays at SIGMA, on a slow bias tail of TAIL volts."""
-    start = RINGING.KICK_DELAY
-    tau = np.clip(time - start, 0, None)
-    return 1e-3 * np.exp(-sigma * tau) * np.sin(2 * math.pi * 7e9 * tau) + tail * np.exp(-tau / 4e-9)
+RECORD = np.arange(0, RINGING.STOP + 1e-12, 0.7e-12)
 
 
-def good_folder(folder, sigma=0.4e9, tail=0.0):
-    time = np.arange(0, RINGING.STOP + 1e-12, 0.7e-12)
+def ring(hertz, ratio, amplitude=1e-3, time=RECORD):
+    """A ringing from the kick that keeps RATIO after PERIODS periods."""
+    tau = np.clip(time - RINGING.KICK_DELAY, 0, None)
+    sigma = -math.log(ratio) * hertz / RINGING.PERIODS
+    return amplitude * np.exp(-sigma * tau) * np.sin(2 * math.pi * hertz * tau)
+
+
+def tail(volts=20e-3, time=RECORD):
+    """A slow bias tail from the kick."""
+    return volts * np.exp(-np.clip(time - RINGING.KICK_DELAY, 0, None) / 4e-9)
+
+
+def good_folder(folder, wave=None):
+    wave = ring(7e9, 0.3) + tail() if wave is None else wave
+    folder.mkdir(parents=True, exist_ok=True)
     for kick, node in RINGING.KICKS:
-        write_table(folder / RINGING.data_file(kick), RINGING.columns(node), time,
-                    decaying(time, sigma, tail), decaying(time, sigma, tail))
+        write_table(folder / RINGING.data_file(kick), RINGING.columns(node), RECORD, wave, wave)
     return folder
 
 
+def script(folder, wave):
+    """The ringing figures of WAVE at c1's kicked net, as the script prints them. It runs apart from
+    pytest, whose numpy spreads the fit over every core."""
+    found = post(good_folder(folder, wave))
+    return found["ringing_c1_node"], found["early_c1_node_uv"] * 1e-6, found["freq_c1_node_ghz"] * 1e9
+
+
 def test_ringing_script_removes_a_slow_tail(tmp_path):
-    # the 7 GHz ringing has whole periods between the windows, so the ratio is exp(-sigma * 5 ns)
-    sigma = 0.4e9
-    found = RINGING.measure(good_folder(tmp_path, sigma, tail=20e-3))
-    expected = math.exp(-sigma * (RINGING.LATE[0] - RINGING.EARLY[0]))
+    found = post(good_folder(tmp_path))
     for kick, _ in RINGING.KICKS:
-        assert found[f"ringing_{kick}_out"] == pytest.approx(expected, rel=0.01)
+        for place in ("out", "node"):
+            assert found[f"freq_{kick}_{place}_ghz"] == pytest.approx(7, rel=1e-4)
+            assert found[f"ringing_{kick}_{place}"] == pytest.approx(0.3, rel=0.01)
 
 
-@pytest.mark.parametrize("damage", ["missing", "header", "letters", "short", "still", "nan"])
+def test_slow_ringing_under_a_fast_one_is_measured(tmp_path):
+    # the fast ringing is the larger at first, but the slow one is what is left
+    ratio, _, frequency = script(tmp_path, ring(0.5e9, 1.0, 0.2e-3) + ring(12.8e9, 1e-8) + tail(2e-3))
+    assert frequency == pytest.approx(0.5e9, rel=1e-3)
+    assert ratio == pytest.approx(1.0, rel=0.02)
+
+
+@pytest.mark.parametrize("first, second, picked", [
+    ((2e9, 0.5), (12e9, 0.05), 2), ((2e9, 0.05), (12e9, 0.5), 12)])
+def test_ringing_frequency_is_the_mode_with_most_left(tmp_path, first, second, picked):
+    ratio, _, frequency = script(tmp_path, ring(*first) + ring(*second))
+    assert frequency == pytest.approx(picked * 1e9, rel=1e-4)
+    assert ratio == pytest.approx(0.5, rel=0.02)
+
+
+@pytest.mark.parametrize("amplitudes, picked", [((1e-3, 0.5e-3), 3), ((0.5e-3, 1e-3), 9)])
+def test_ringing_frequency_weighs_amplitude(tmp_path, amplitudes, picked):
+    frequency = script(tmp_path, ring(3e9, 0.3, amplitudes[0]) + ring(9e9, 0.3, amplitudes[1]))[2]
+    assert frequency == pytest.approx(picked * 1e9, rel=1e-4)
+
+
+@pytest.mark.parametrize("share, counted", [(1.5, True), (0.6, False)])
+def test_weak_ringing_just_past_the_significance_limit(tmp_path, share, counted):
+    strong = ring(12.8e9, 1e-8)
+    after = strong[RECORD >= RINGING.KICK_END]
+    swing = np.max(np.abs(after - after.mean()))
+    ratio, _, frequency = script(tmp_path, strong + ring(0.5e9, 1.0, share * RINGING.SIGNIFICANT * swing))
+    assert (frequency == pytest.approx(0.5e9, rel=1e-3)) is counted
+    assert (ratio > 0.1) is counted
+
+
+@pytest.mark.parametrize("hertz, measured", [(0.31e9, True), (0.29e9, False), (49e9, True), (52e9, False)])
+def test_ringing_just_inside_and_outside_the_band(tmp_path, hertz, measured):
+    wave = ring(hertz, 0.2)
+    if measured:
+        ratio, _, frequency = script(tmp_path, wave)
+        assert frequency == pytest.approx(hertz, rel=1e-3)
+        assert ratio == pytest.approx(0.2, rel=0.01)
+    else:
+        with pytest.raises(RINGING.RingingError, match="no ringing between"):
+            script(tmp_path, wave)
+
+
+def test_ringing_script_fails_on_a_tail_without_ringing(tmp_path):
+    wave = tail() + 1e-3 * np.exp(-np.clip(RECORD - RINGING.KICK_DELAY, 0, None) / 0.2e-9)
+    with pytest.raises(RINGING.RingingError, match="no ringing between"):
+        script(tmp_path, wave)
+
+
+@pytest.mark.parametrize("rms, lands", [(1.2e-7, True), (0.8e-7, False)])
+def test_early_ringing_just_past_the_floor(tmp_path, rms, lands):
+    unit = ring(5e9, 0.5, 1.0)
+    wave = unit * rms / script(tmp_path / "unit", unit)[1]
+    if lands:
+        assert script(tmp_path / "small", wave)[1] == pytest.approx(rms, rel=1e-3)
+    else:
+        with pytest.raises(RINGING.RingingError, match="did not land"):
+            script(tmp_path / "small", wave)
+
+
+@pytest.mark.parametrize("damage", ["missing", "header", "letters", "short", "stops", "late", "still", "nan"])
 def test_ringing_script_fails_on_a_bad_file(tmp_path, damage):
     folder = good_folder(tmp_path)
     path = folder / RINGING.data_file("c1")
@@ -368,6 +491,11 @@ def test_ringing_script_fails_on_a_bad_file(tmp_path, damage):
         lines[500] = lines[500].replace("e", "x", 1)
     elif damage == "short":
         lines = lines[:len(lines) // 2]
+    elif damage == "stops":
+        # a record that ends a step short of PERIODS and WINDOW periods at the floor
+        lines = [lines[0]] + [line for line in lines[1:] if float(line.split()[0]) < RINGING.STOP - 1e-12]
+    elif damage == "late":
+        lines = [lines[0]] + [line for line in lines[1:] if float(line.split()[0]) > RINGING.KICK_DELAY + 1e-12]
     elif damage == "still":
         lines = [lines[0]] + [f"{line.split()[0]} 0 0" for line in lines[1:]]
     elif damage == "nan":
@@ -396,6 +524,15 @@ def test_kick_flags_the_unstable_follower(netlists, tmp_path, corner):
     assert found["stability.mu_min"] < 1
 
 
+@pytest.mark.parametrize("corner", ["tt", "fast_cold"])
+def test_kick_flags_an_oscillation_that_mu_misses(netlists, tmp_path, corner):
+    found, _ = run_stability(netlists, case("follower_unstable_padded"), tmp_path, corner)
+    print(f"\nfollower_unstable_padded at {corner}: {short(found)}")
+    assert found["stability.mu_min"] >= 1
+    assert failed_rows(found, locked_rows()) == []
+    assert failed_rows(found, KICK_ROWS) == list(KICK_ROWS)
+
+
 @pytest.mark.parametrize("corner", ["tt", "fast_cold", "slow_hot"])
 def test_stable_follower_passes(netlists, tmp_path, corner):
     found, _ = run_stability(netlists, case("follower_stable"), tmp_path, corner)
@@ -403,11 +540,39 @@ def test_stable_follower_passes(netlists, tmp_path, corner):
     assert failed_rows(found, {**KICK_ROWS, **locked_rows()}) == []
 
 
+@pytest.fixture(scope="module")
+def dead_loop(netlists, tmp_path_factory):
+    """The start-up figures of the dead loop by corner, each run once."""
+    found = {}
+
+    def at(corner):
+        if corner not in found:
+            folder = tmp_path_factory.mktemp(f"dead_{corner}")
+            found[corner] = run_startup(netlists, case("startup_dead"), folder, "tb_startup_loop", corner)[0]
+            print(f"\nstartup_dead at {corner}: {short(found[corner])}")
+        return found[corner]
+
+    return at
+
+
 @pytest.mark.parametrize("corner", ["tt", "slow_hot", "fast_cold"])
-def test_startup_flags_the_dead_loop(netlists, tmp_path, corner):
-    found, _ = run_startup(netlists, case("startup_dead"), tmp_path, "tb_startup_loop", corner)
-    print(f"\nstartup_dead at {corner}: {short(found)}")
-    assert "startup.q2_held_ratio" in failed_rows(found, STARTUP_ROWS)
+def test_startup_flags_the_dead_loop(dead_loop, corner):
+    assert "startup.q2_held_ratio" in failed_rows(dead_loop(corner), STARTUP_ROWS)
+
+
+# The dead loop's supply sweep and ramps all reach the live state at every corner, because its
+# subthreshold current already gives the loop a gain near 4 (the case's first lines).
+DEAD_MISS = ("the {run} run starts the dead loop: idd_{run}_ratio and q2_{run}_ratio are within 2e-5 of 1 "
+             "at {corner}")
+
+
+@pytest.mark.parametrize("corner", ["tt", "slow_hot", "fast_cold"])
+@pytest.mark.parametrize("run", ["sweep", "fast", "slow"])
+def test_startup_runs_flag_the_dead_loop(dead_loop, request, run, corner):
+    request.applymarker(pytest.mark.xfail(strict=False, reason=DEAD_MISS.format(run=run, corner=corner)))
+    found = dead_loop(corner)
+    failed = failed_rows(found, STARTUP_ROWS)
+    assert f"startup.idd_{run}_ratio" in failed or f"startup.q2_{run}_ratio" in failed
 
 
 @pytest.mark.parametrize("corner", ["tt", "slow_hot", "fast_cold"])
@@ -415,6 +580,7 @@ def test_startup_passes_the_live_loop(netlists, tmp_path, corner):
     found, _ = run_startup(netlists, case("startup_live"), tmp_path, "tb_startup_loop", corner)
     print(f"\nstartup_live at {corner}: {short(found)}")
     assert failed_rows(found, STARTUP_ROWS) == []
+    assert 0 <= found["startup.held_mv"] < 1e-3
 
 
 # START-UP FIGURES BY HAND
@@ -452,6 +618,7 @@ def test_startup_figures_of_a_slow_divider_by_hand(netlists, tmp_path):
         assert found[f"startup.idd_{run}_ma"] == pytest.approx(supply_ma, rel=2e-4), run
         assert found[f"startup.idd_{run}_ratio"] == pytest.approx(supply_ma / op_ma, rel=2e-4), run
         assert found[f"startup.q2_{run}_ratio"] == pytest.approx(share, rel=2e-4), run
+    assert found["startup.held_mv"] == pytest.approx(0, abs=1e-6)
     # the divider has not settled, so every transient run misses its rows
     assert failed_rows(found, STARTUP_ROWS) == [f"startup.{kind}_{run}_ratio" for run in ("fast", "slow", "held")
                                                 for kind in ("idd", "q2")]
@@ -477,11 +644,27 @@ def test_garbled_stability_deck_fails(netlists, tmp_path, garble):
     lambda deck: deck.replace("v(x1.e2)", "v(x1.e9)"),
     lambda deck: deck.replace("{vdd*held}", "{vdd*hold}"),
     lambda deck: deck[:deck.index("alterparam held=1")] + ".endc\n.end\n",
+    lambda deck: re.sub(r"^\.ic .*$", "", deck, flags=re.M),  # the held run starts from the op
 ])
 def test_garbled_startup_deck_fails(netlists, tmp_path, garble):
     deck = garble(bench_deck(netlists["tb_startup"], lna_cell()))
     with pytest.raises(SpiceError):
         figures(spice.run(deck, tmp_path, "tb_startup"), STARTUP_FIGURES)
+
+
+@pytest.mark.parametrize("start_mv, void", [(9.9, False), (10.1, True)])
+def test_held_start_just_past_its_limit(netlists, tmp_path, start_mv, void):
+    deck = bench_deck(netlists["tb_startup_divider"], DIVIDER)
+    deck, count = re.subn(r"^\.ic v\(x1\.e2\)=0$", f".ic v(x1.e2)={start_mv * 1e-3:g}", deck, flags=re.M)
+    assert count == 1
+    out = spice.run(deck, tmp_path, "tb_startup")
+    assert figures(out, ["held_mv"])["held_mv"] == pytest.approx(start_mv, rel=1e-4)
+    held = ["idd_held_ma", "idd_held_ratio", "q2_held_ratio"]
+    if void:
+        assert "the held run is void" in out
+        assert not set(held) & set(spice.measures(out))
+    else:
+        figures(out, held)
 
 
 @pytest.mark.parametrize("name", list(GENERATOR.BENCHES))
@@ -517,4 +700,5 @@ def test_lna_startup_figures_against_the_op_bench_and_q2_devices(netlists, tmp_p
     # Q2's current by its three devices, at the op and at the end of the held run
     ratio = figures(out, ["q2_end"])["q2_end"] / figures(op, ["q2_op"])["q2_op"]
     assert found["startup.q2_held_ratio"] == pytest.approx(ratio, abs=1e-4)
+    assert 0 <= found["startup.held_mv"] < 1e-3
     assert all(math.isfinite(value) for value in found.values())

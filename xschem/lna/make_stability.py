@@ -31,6 +31,7 @@ SLOW_RAMP = 1e-6
 SWEEP_STEP = 0.01  # V
 SETTLE = 200e-9  # s after the ramp ends
 AVERAGE = 20e-9  # s, the closing window that a settled figure averages
+HELD_START_MV = 10  # the most that the held nodes' voltages may add up to at the held run's start
 
 
 def bench(title, supply="\\{vdd\\}"):
@@ -148,8 +149,16 @@ def startup_bench(held=HELD_NODES):
         f"tran 50p {SETTLE:g}",
         # .ic only warns about a node that does not exist, so each held node is read here, where a
         # missing one is an error
-        "let held_v = " + " + ".join(f"abs(v({node})[0])" for node in held),
+        "let held_mv = (" + " + ".join(f"abs(v({node})[0])" for node in held) + ") * 1e3",
+        "print held_mv",
+        # a held run that does not start near 0 V shows nothing, so its figures are left out and
+        # its rows fail
+        f"if held_mv > {HELD_START_MV:g}",
+        f"echo the held run is void because the held nodes start from $&held_mv mV in sum against at most "
+        f"{HELD_START_MV:g} mV",
+        "else",
         *settled("held", SETTLE),
+        "end",
     ], netlist=[hold]), 0, 300)
     return sheet
 
