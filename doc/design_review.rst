@@ -83,13 +83,17 @@ First review
      - serious
      - The locked ``stability`` row of mu, and a supply-ramp transient.
      - The ``stability`` bench prints mu from 0.1 to 50 GHz and kicks the buffer's base and Q1's
-       collector with both ports terminated, and project rows hold the ringing left after 5 ns.
+       collector with both ports terminated. Project rows hold the ringing left 10 periods after each
+       kick against its first 4 periods, at the frequency that a fit of damped modes finds in the
+       response.
        ``tests/test_lna_stability.py`` holds mu of a pad and of a negative-resistance two-port to
        hand values. At tt and fast_cold the kick flags ``tests/cases/lna/follower_unstable.spice``
        and its mu falls below 1. That case is a follower with an ideal 1.8 nH base inductor and no
        base stopper or snubber, and its NMOS sink is doubled to 260 um. ``follower_stable.spice``,
-       the same circuit with the snubber, passes the kick and mu rows at all three corners. The
-       ``startup`` bench ramps the supply and is item 20.
+       the same circuit with the snubber, passes the kick and mu rows at all three corners.
+       ``follower_unstable_padded.spice`` puts a 20 dB pad at each port of the unstable follower.
+       Its mu stays above 1 while the kick still flags it, which shows an oscillation inside the
+       block caught that mu alone misses. The ``startup`` bench ramps the supply and is item 20.
    * - 8
      - LVS does not compare an inductor's turns
      - serious
@@ -270,7 +274,10 @@ Review of the changed plan
        1 us, and releases the bias nets from 0 V, at every corner, and project rows hold the settled
        supply and Q2 currents within 1% of the operating point. ``tests/test_lna_stability.py``
        shows the held run flag a self-biased loop without its start-up branch
-       (``tests/cases/lna/startup_dead.spice``) and pass it with one.
+       (``tests/cases/lna/startup_dead.spice``) and pass it with one, and that the held run starts
+       within 10 mV of 0 V. The supply sweep and both ramps start that loop even without its
+       branch, because its subthreshold current gives it a loop gain near 4. Only the held run
+       flags it, and the three other cases stay in the test as listed misses.
    * - 21
      - no primitive draws a PMOS
      - minor

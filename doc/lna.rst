@@ -42,10 +42,11 @@ NF, stretch (dB)                            at most 4         5.64      6.28    
 mirror spread, sigma/mean of 30 samples     at most 0.02      0.041                          stretch, missed
 ==========================================  ================  ========  ========  =========  ======
 
-The kicks at the buffer's base and at Q1's collector leave at most 2.1e-4 of the first nanosecond's
-swing after 5 ns, and the supply and Q2 currents settle within 1e-5 of the operating point after a
-supply sweep from 0 V, ramps of 1 ns and 1 us and a release of the bias nodes from 0 V, at every
-corner (limits 0.1 and 1%).
+The kicks at the buffer's base and at Q1's collector ring at 12.3 to 13.3 GHz and leave at most
+4.5e-6 of their first 4 periods after 10 periods, against a limit of 0.1 (``signoff sim
+signoff/lna.toml stability --schematic`` at each corner). The supply and Q2 currents settle within
+1e-5 of the operating point after a supply sweep from 0 V, ramps of 1 ns and 1 us and a release of
+the bias nodes from 0 V, at every corner, against a limit of 1%.
 
 The IIP3 row is judged on the single-point figure at -40 dBm, -40 + (P1 - P3) / 2, which assumes
 slopes of exactly 1 and 3. The ``ip3`` bench also prints the intercept of the lines through its two

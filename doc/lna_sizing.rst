@@ -380,8 +380,9 @@ S21, 30 samples         at least 10 dB  11.70 dB                10.5 dB        1
 current, 30 samples     at most 10 mA   9.43 mA                 9.5 mA         0.07 mA
 ======================  ==============  ======================  =============  ==================
 
-The kicks decay to at most 2.1e-4 of their first nanosecond after 5 ns and the start-up rows settle
-within 1e-5 at every corner (``signoff run -j 2 signoff/lna.toml``). IIP3 meets its limit but not
+The kicks leave at most 4.5e-6 of their first 4 periods after 10 periods (``signoff sim
+signoff/lna.toml stability --schematic`` at each corner), and the start-up rows settle within 1e-5
+at every corner (``signoff run -j 2 signoff/lna.toml``). IIP3 meets its limit but not
 the -4.5 dBm the sizing aims at, and its margin is 0.15 dB. The least mu is 1.003, and the layout
 issue must measure it again on the extracted netlist.
 
