@@ -42,6 +42,9 @@ its `values.csv` in `tests/cases/datasheet/`, which must be copied again with ea
 
 `.ci/run` installs the Debian tools it needs and calls `make test`. It passes with an empty HOME,
 because the Makefile points HOME and KLAYOUT_HOME into `build/home`.
+On a clean clone at commit acf9354 (2026-12-24), `.ci/run` took 1884 s on 8 cores and 1909 s
+pinned to 2 cores with `taskset -c 0,1`, where `make test` runs `signoff run -j 2`. About 14 minutes
+of either run is the pytest suite, which runs on one core.
 
 ## Tools
 
