@@ -14,7 +14,7 @@ sys.path.insert(0, str(ROOT / "tests"))
 
 from madfeed import extract, inductor_model, spice  # noqa: E402
 from madfeed.build import SizingError, read_sizing  # noqa: E402
-from madfeed.checks.turns import TurnsError, spiral_cells  # noqa: E402
+from madfeed.checks.turns import TurnsError, inductor_lines, spiral_cells  # noqa: E402
 from madfeed.primitives.mim_array import MimArrayParams  # noqa: E402
 from madfeed.primitives.resistor_string import PS_DEFAULT  # noqa: E402
 import test_passives as passives  # noqa: E402
@@ -246,15 +246,10 @@ def inductor_line(path: Path) -> tuple:
     """The spiral and the lroute (H) of the one inductor line of a netlist."""
     if not path.is_file():
         raise SystemExit(f"datasheet: {path} not found; run make build first")
-    found = []
-    for n, line in enumerate(path.read_text().splitlines(), 1):
-        words = line.split()
-        if words and words[0][0] in "xX" and "inductor" in (w.lower() for w in words):
-            found.append((n, words))
+    found = inductor_lines(path)
     if len(found) != 1:
         raise SystemExit(f"datasheet: {path} holds {len(found)} inductor lines, expected one")
-    n, words = found[0]
-    params = dict(w.lower().split("=", 1) for w in words if "=" in w)
+    n, _, params = found[0]
     if "lroute" not in params:
         raise SystemExit(f"datasheet: {path}:{n}: the inductor line has no lroute")
     try:

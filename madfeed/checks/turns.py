@@ -69,22 +69,29 @@ def measure(layout, top) -> list:
     return found
 
 
-def netlist_spirals(path) -> list:
-    """(name, d in um, turns) of every inductor line of a SPICE netlist."""
+def inductor_lines(path) -> list:
+    """(line number, words, lower-case parameters) of every inductor line of a SPICE netlist."""
     path = Path(path)
     if not path.is_file():
         raise TurnsError(f"{path}: no such netlist")
-    spirals = []
+    found = []
     for number, line in enumerate(path.read_text().splitlines(), 1):
         words = line.split()
         if not words or not words[0][0] in "xX" or "inductor" not in [w.lower() for w in words]:
             continue
-        params = dict(w.lower().split("=", 1) for w in words if "=" in w)
+        found.append((number, words, dict(w.lower().split("=", 1) for w in words if "=" in w)))
+    return found
+
+
+def netlist_spirals(path) -> list:
+    """(name, d in um, turns) of every inductor line of a SPICE netlist."""
+    spirals = []
+    for number, words, params in inductor_lines(path):
         try:
             d = float(params["d"]) * 1e6
             turns = float(params["nr_r"])
         except (KeyError, ValueError):
-            raise TurnsError(f"{path}:{number}: cannot read d and nr_r from {line.strip()!r}") from None
+            raise TurnsError(f"{path}:{number}: cannot read d and nr_r from {' '.join(words)!r}") from None
         if turns != int(turns) or turns < 1:
             raise TurnsError(f"{path}:{number}: nr_r = {params['nr_r']} is no whole number of turns")
         spirals.append((words[0], d, int(turns)))
