@@ -2,10 +2,10 @@ Design review table
 ===================
 
 The plan was reviewed before design work, and a second review added four cases. A review of the
-changed plan added findings 16 to 23 and corrected the buffer, and a review of the buffer choice
-added findings 24 to 27. Each finding is listed with the case that fails, its
-severity, the fix, and the test or run that covers it. A finding whose part is not built yet names
-the part that will carry its test, and that part stands in ``signoff/pending``.
+changed plan added findings 16 to 23 and corrected the buffer, a review of the buffer choice added
+findings 24 to 27, and a review of the documents added finding 28. Each finding is listed with the
+case that fails, its severity, the fix, and the test or run that covers it. A finding whose part is
+not built yet names the part that will carry its test, and that part stands in ``signoff/pending``.
 
 First review
 ------------
@@ -354,6 +354,25 @@ Review of the buffer choice
      - serious
      - The sizing note's three one-line records go onto the locked row, the project copies the lock
        again, and the row stays pending and is named in the release notes.
-     - The LNA sizing note (NF out of reach) gives one-line records of the attempts for the lock. The
-       NF row stays in ``signoff/pending`` with its best figure until the lock carries them. Not
-       covered yet: copying the lock again, which waits for the records to be added there.
+     - The locked NF row carries the six one-line records of the LNA sizing note (NF out of reach),
+       the project's copy of the limits file equals the lock (``signoff run --only lock``), and the NF
+       row stays in ``signoff/pending`` with its best figure.
+
+Review of the documents
+-----------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - no.
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - 28
+     - the figures assume an ideal supply and three corners
+     - serious
+     - State the supply and ground the figures need, and list the crossings that fail.
+     - LNA datasheet draft (Ports, Figures on the schematic) and the crossings row of
+       ``signoff/pending``.

@@ -9,17 +9,21 @@ only. No layout exists yet, so no row is signed off, and every row stands in ``s
 Ports
 -----
 
-====  =========  ==========================================
+====  =========  =============================================================================
 port  direction  notes
-====  =========  ==========================================
+====  =========  =============================================================================
 IN    input      50 ohm, AC-coupled by Cin (about 12 pF)
 OUT   output     50 ohm, AC-coupled by Cout (about 4 pF)
-VDD   supply     1.2 V
-VSS   ground     substrate and the spirals' ground plane
-====  =========  ==========================================
+VDD   supply     1.2 V, decoupled to VSS beside the block, which holds no decoupling capacitor
+VSS   ground     ground of both ports, substrate and the spirals' ground plane
+====  =========  =============================================================================
 
 Figures on the schematic
 ------------------------
+
+Every figure is taken with an ideal 1.2 V source on VDD and with VSS as the ground of both ports.
+Fed through a bond wire with no decoupling capacitor beside it, the LNA fails the S11 and S21 rows
+and can oscillate.
 
 From ``signoff run -j 2 signoff/lna.toml`` at the kept sizing (2026-12-24), each row at its worst
 point of the band. The mismatch rows are the worst of 30 samples at tt.
@@ -41,6 +45,10 @@ S22, worst over 2 to 10 GHz (dB)            at most -8        -2.76     -3.76   
 NF, stretch (dB)                            at most 4         5.64      6.28      5.01       stretch, missed
 mirror spread, sigma/mean of 30 samples     at most 0.02      0.041                          stretch, missed
 ==========================================  ================  ========  ========  =========  ======
+
+The three corners do not bound every row. IIP3 fails its row at -40 C with slow devices, and the
+supply current fails its row at 85 C with fast devices and passives (crossings row of
+``signoff/pending``).
 
 The kicks at the buffer's base and at Q1's collector ring at 12.3 to 13.3 GHz and leave at most
 4.5e-6 of their first 4 periods after 10 periods, against a limit of 0.1 (``signoff sim

@@ -112,8 +112,8 @@ fast_cold  100 MHz  upper    -4.39   -4.53   +0.15
 =========  =======  =======  ======  ======  =============
 
 All twelve pairs (three corners, two spacings, two products) agree within 0.2 dB, inside the 2 dB we
-ask at tt. The 100 MHz spacing is the worse one at every corner, and slow_hot is the lowest corner
-(-4.85 dBm), not fast_cold (-4.53 dBm).
+ask at tt. The 100 MHz spacing is the worse one at every corner, and slow_hot is the lowest of the
+three corners (-4.85 dBm), not fast_cold (-4.53 dBm).
 
 The model splits the figure by stage at tt (IIP3 in dBm, 100 MHz spacing, upper product):
 
@@ -171,11 +171,11 @@ fast_cold  0.568   0.214        3.227   5.222         0.236       9.47
 
 The follower takes half of the current and carries its whole spread over the corners (4.0 to
 5.2 mA), because the sink mirrors a reference of RREF into an NMOS diode, whose VGS moves with the
-process. fast_cold therefore sets the current row (9.47 mA against at most 10 mA, 9.5 mA held),
-while slow_hot, with the least follower current, sets IIP3. A follower current equal at every corner
-would leave the buffer about 1.2 mA more at slow_hot within the same 9.5 mA, which the model's RREF
-lever values at about 0.6 dB of IIP3 per 0.9 mA at tt. We did not draw such a reference (Levers
-not tried, below).
+process. Of the three corners, fast_cold therefore sets the current row (9.47 mA against at most
+10 mA, 9.5 mA held), while slow_hot, with the least follower current, sets IIP3. A follower current
+equal at every corner would leave the buffer about 1.2 mA more at slow_hot within the same 9.5 mA,
+which the model's RREF lever values at about 0.6 dB of IIP3 per 0.9 mA at tt. We did not draw such a
+reference (Levers not tried, below).
 
 Q1's current is IC1 = (VDD - VBE1) / (R1 + RE1), the diode-connected stage's relation. With R1 of
 626 ohm and RE1 of 38 ohm it gives 0.599 mA at tt against 0.598 mA from the bench
@@ -482,8 +482,8 @@ IIP3 100 MHz, lower/upper (dBm)    not read        -13.89/-13.41   not read
 supply current (mA)                9.19            8.50            9.32
 =================================  ==============  ==============  ==============
 
-The row is defined in the locked limits file. Its ``out_of_reach`` records are therefore added to the
-lock and not by the project. One line per attempt, fit for that list:
+The row is defined in the locked limits file, and its ``out_of_reach`` list there carries one line
+per attempt:
 
 - ``attempt A, follower re-sized on kit devices: NF 6.36 dB at slow_hot, IIP3 -5.40 dBm, S11 -12.32 dB, S21 10.75 dB, 9.44 mA``
 - ``attempt C, follower with Q2's diode toward PTAT: NF 6.19 dB at slow_hot, IIP3 -5.25 dBm, S11 -11.75 dB, S21 11.03 dB, 9.45 mA``
@@ -493,8 +493,8 @@ lock and not by the project. One line per attempt, fit for that list:
 - ``common-emitter buffer, grounded emitter: NF 6.16 dB at slow_hot, IIP3 -13.89 dBm at slow_hot, S11 -8.14 dB, S21 20.98 dB``
 
 Each line gives the worst figure over tt, slow_hot and fast_cold from the trade run of 2026-12-24.
-Until the lock carries them, the row stays in ``signoff/pending`` as unmet with its best figure
-(6.28 dB), and it will be named in the release notes.
+The row stays in ``signoff/pending`` as unmet with its best figure (6.28 dB), and it will be named in
+the release notes.
 
 Stretch rows
 ------------
