@@ -354,9 +354,9 @@ Review of the buffer choice
      - serious
      - The sizing note's three one-line records go onto the locked row, the project copies the lock
        again, and the row stays pending and is named in the release notes.
-     - The locked NF row carries the six one-line records of the LNA sizing note (NF out of reach),
-       the project's copy of the limits file equals the lock (``signoff run --only lock``), and the NF
-       row stays in ``signoff/pending`` with its best figure.
+     - The locked NF row carries a one-line record of each of the six attempts of the LNA sizing note
+       (NF out of reach), the project's copy of the limits file equals the lock (``signoff run --only
+       lock``), and the NF row stays in ``signoff/pending`` with its best figure.
 
 Review of the documents
 -----------------------

@@ -482,19 +482,10 @@ IIP3 100 MHz, lower/upper (dBm)    not read        -13.89/-13.41   not read
 supply current (mA)                9.19            8.50            9.32
 =================================  ==============  ==============  ==============
 
-The row is defined in the locked limits file, and its ``out_of_reach`` list there carries one line
-per attempt:
-
-- ``attempt A, follower re-sized on kit devices: NF 6.36 dB at slow_hot, IIP3 -5.40 dBm, S11 -12.32 dB, S21 10.75 dB, 9.44 mA``
-- ``attempt C, follower with Q2's diode toward PTAT: NF 6.19 dB at slow_hot, IIP3 -5.25 dBm, S11 -11.75 dB, S21 11.03 dB, 9.45 mA``
-- ``attempt T2, NF first with RE2 of 3 ohm: NF 5.76 dB at slow_hot, IIP3 -7.46 dBm, S11 -11.68 dB, S21 12.46 dB, 9.29 mA``
-- ``attempt B2, feasibility point on kit devices: NF 6.67 dB at slow_hot, IIP3 -6.22 dBm, S11 -8.45 dB, S21 8.42 dB, 10.44 mA``
-- ``common-emitter buffer, degenerated: NF 6.41 dB at slow_hot, IIP3 -5.34 dBm, S11 -11.75 dB, S21 10.70 dB, 9.47 mA``
-- ``common-emitter buffer, grounded emitter: NF 6.16 dB at slow_hot, IIP3 -13.89 dBm at slow_hot, S11 -8.14 dB, S21 20.98 dB``
-
-Each line gives the worst figure over tt, slow_hot and fast_cold from the trade run of 2026-12-24.
-The row stays in ``signoff/pending`` as unmet with its best figure (6.28 dB), and it will be named in
-the release notes.
+The row is defined in the locked limits file. Its ``out_of_reach`` list there carries a line for each
+of the six attempts above, with the worst figure over tt, slow_hot and fast_cold from the trade run
+of 2026-12-24. The row stays in ``signoff/pending`` as unmet with its best figure (6.28 dB), and it
+will be named in the release notes.
 
 Stretch rows
 ------------
